@@ -29,9 +29,9 @@ xctl     clk    rst_n  start  tout   rearm  vdd    0      rearm_ctrl_sim supply=
 
 .control
 set num_threads=1
-save v(tout) v(rearm)
+save v(tout) v(rearm) v(xdut.tcmp)
 tran 50p 400n
-wrdata echo.txt v(tout) v(rearm)
+wrdata echo.txt v(tout) v(rearm) v(xdut.tcmp)
 .endc
 
 .end

@@ -30,9 +30,9 @@ xctl     clk    rst_n  start  tout   rearm  vdd    0      rearm_ctrl_sim supply=
 
 .control
 set num_threads=1
-save v(tout) v(armed) v(rearm)
+save v(tout) v(armed) v(rearm) v(xdut.tcmp)
 tran 100p 650n
-wrdata function.txt v(tout) v(armed) v(rearm)
+wrdata function.txt v(tout) v(armed) v(rearm) v(xdut.tcmp)
 .endc
 
 .end

@@ -8,12 +8,13 @@
 * --------------------------------------------------------------------------
 * Input coupling
 * --------------------------------------------------------------------------
-* Both couplings of this path sit at 40 MHz. At 16 to 18 MHz the tail of a
-* 20 mA echo still stood above the threshold when rearm released the latches.
-xcinp  inp    gatep  cap_cmim     w=36u   l=36u           $ 1.95 pF, 40 MHz with 2 k
-xcinn  inn    gaten  cap_cmim     w=36u   l=36u           $ 1.95 pF, 40 MHz with 2 k
-xrbp   gatep  vcm    vss  rppd    w=1u    l=7.5u          $ 2 k bias, 40 MHz corner
-xrbn   gaten  vcm    vss  rppd    w=1u    l=7.5u          $ 2 k bias, 40 MHz corner
+* The input coupling is the CR half of the CR-RC that shapes the second lobe
+* for the decision. At 120 MHz it also clears the tail of a 20 mA echo long
+* before rearm releases the latches.
+xcinp  inp    gatep  cap_cmim     w=26u   l=26u           $ 1 pF, 120 MHz with 1.33 k
+xcinn  inn    gaten  cap_cmim     w=26u   l=26u           $ 1 pF, 120 MHz with 1.33 k
+xrbp   gatep  vcm    vss  rppd    w=1u    l=4.6u          $ 1.33 k bias, 120 MHz corner
+xrbn   gaten  vcm    vss  rppd    w=1u    l=4.6u          $ 1.33 k bias, 120 MHz corner
 
 * input common mode
 * The replica sits one V_GS of the pair above 0.25 V, so the gain tail keeps
@@ -26,62 +27,68 @@ xcmc   vcm    vss    cap_cmim     w=20u   l=20u           $ 0.6 pF, quiet common
 * --------------------------------------------------------------------------
 * Gain stages
 * --------------------------------------------------------------------------
-* Two pairs of about 2.9 each, because gm/gds near 23 at L 0.3 leaves no room
-* for a gain of 8 on one resistor load at 1.08 V.
+* Three pairs of about 2.9 each, because gm/gds near 23 at L 0.3 leaves no room
+* for more gain on one resistor load at 1.08 V.
 xg1t   g1tail vbn    vss  vss  sg13_lv_nmos  w=60u  l=0.5u  ng=12  $ 600 uA tail
 xg1p   mid1n  gatep  g1tail vss sg13_lv_nmos w=60u  l=0.3u  ng=6   $ 5 uA/um, gm/ID 15
 xg1n   mid1p  gaten  g1tail vss sg13_lv_nmos w=60u  l=0.3u  ng=6   $ 5 uA/um, gm/ID 15
 xg1ln  vdd    mid1n  vss  rppd    w=2u    l=6.2u          $ 840 ohm, 0.23 V drop
 xg1lp  vdd    mid1p  vss  rppd    w=2u    l=6.2u          $ 840 ohm, 0.23 V drop
 
-* low-pass
-xcf    mid1p  mid1n  cap_cmim     w=26u   l=26u           $ 1 pF differential, 120 MHz
+* low-pass, the RC half of the shaping
+xcf    mid1p  mid1n  cap_cmim     w=20.5u l=20.5u         $ 0.63 pF differential, 150 MHz
 xw1p   mid1p  vss    cparasitic   c=20f                   $ wire estimate
 xw1n   mid1n  vss    cparasitic   c=20f                   $ wire estimate
 
 xg2t   g2tail vbn    vss  vss  sg13_lv_nmos  w=60u  l=0.5u  ng=12  $ 600 uA tail
-xg2p   outn   mid1p  g2tail vss sg13_lv_nmos w=60u  l=0.3u  ng=6   $ 5 uA/um, gm/ID 15
-xg2n   outp   mid1n  g2tail vss sg13_lv_nmos w=60u  l=0.3u  ng=6   $ 5 uA/um, gm/ID 15
-xg2ln  vdd    outn   vss  rppd    w=2u    l=6.2u          $ 840 ohm, 0.26 V drop
-xg2lp  vdd    outp   vss  rppd    w=2u    l=6.2u          $ 840 ohm, 0.26 V drop
-xw2p   outp   vss    cparasitic   c=20f                   $ wire estimate
-xw2n   outn   vss    cparasitic   c=20f                   $ wire estimate
+xg2p   mid2n  mid1p  g2tail vss sg13_lv_nmos w=60u  l=0.3u  ng=6   $ 5 uA/um, gm/ID 15
+xg2n   mid2p  mid1n  g2tail vss sg13_lv_nmos w=60u  l=0.3u  ng=6   $ 5 uA/um, gm/ID 15
+xg2ln  vdd    mid2n  vss  rppd    w=2u    l=6.2u          $ 840 ohm, 0.23 V drop
+xg2lp  vdd    mid2p  vss  rppd    w=2u    l=6.2u          $ 840 ohm, 0.23 V drop
+xw2p   mid2p  vss    cparasitic   c=20f                   $ wire estimate
+xw2n   mid2n  vss    cparasitic   c=20f                   $ wire estimate
+
+xg3t   g3tail vbn    vss  vss  sg13_lv_nmos  w=60u  l=0.5u  ng=12  $ 600 uA tail
+xg3p   outn   mid2p  g3tail vss sg13_lv_nmos w=60u  l=0.3u  ng=6   $ 5 uA/um, gm/ID 15
+xg3n   outp   mid2n  g3tail vss sg13_lv_nmos w=60u  l=0.3u  ng=6   $ 5 uA/um, gm/ID 15
+xg3ln  vdd    outn   vss  rppd    w=2u    l=6.2u          $ 840 ohm, 0.26 V drop
+xg3lp  vdd    outp   vss  rppd    w=2u    l=6.2u          $ 840 ohm, 0.26 V drop
+xw3p   outp   vss    cparasitic   c=20f                   $ wire estimate
+xw3n   outn   vss    cparasitic   c=20f                   $ wire estimate
 
 * coupling to the threshold pair
-* The gain stages amplify their own offset by 8 at DC, so the pair is coupled
-* again and biased from the mid-point of the outputs.
-xcop   outp   pairp  cap_cmim     w=18u   l=18u           $ 0.5 pF, 40 MHz with 8 k
-xcon   outn   pairn  cap_cmim     w=18u   l=18u           $ 0.5 pF, 40 MHz with 8 k
-xrmp   outp   ocm    vss  rppd    w=0.5u  l=38u           $ 20 k, 4 % of the load
-xrmn   outn   ocm    vss  rppd    w=0.5u  l=38u           $ 20 k, 4 % of the load
-xrpp   pairp  ocm    vss  rppd    w=0.5u  l=15u           $ 8 k bias
-xrpn   pairn  ocm    vss  rppd    w=0.5u  l=15u           $ 8 k bias
+* The gain stages amplify their own offset by 24 at DC, so the pair is coupled
+* again. Its gates return to vcm, which leaves both pair devices well out of
+* triode at ss_cold.
+xcop   outp   pairp  cap_cmim     w=26u   l=26u           $ 1 pF, 40 MHz with 4 k
+xcon   outn   pairn  cap_cmim     w=26u   l=26u           $ 1 pF, 40 MHz with 4 k
+xrpp   pairp  vcm    vss  rppd    w=0.5u  l=7.5u          $ 4 k bias
+xrpn   pairn  vcm    vss  rppd    w=0.5u  l=7.5u          $ 4 k bias
 
 * --------------------------------------------------------------------------
 * Threshold pair
 * --------------------------------------------------------------------------
-* The finger ratio of xthb to xtha (27 to 26) sets the threshold, near 5.3
-* times the input noise at tt. One finger moves it by about 1.8 times the
-* input noise, so the pair's own offset is a large share of the threshold.
-xtt    ttail  vbn    vss  vss  sg13_lv_nmos  w=30u  l=0.5u  ng=6   $ 300 uA tail, decides within the lobe
-xtha   cmpx   pairp  ttail vss sg13_lv_nmos  w=26u  l=0.3u  ng=26  $ 1 um fingers, signal side
-xthb   cmpy   pairn  ttail vss sg13_lv_nmos  w=27u  l=0.3u  ng=27  $ 1 um fingers, 1.04 times xtha
+* The signal side is the narrow device, on the input that the second lobe
+* drives high. Its width ratio of 1 to 2 sets a trip near n U_T ln 2, which
+* goes with absolute temperature, far above the pair's own offset.
+xtt    ttail  vbn    vss  vss  sg13_lv_nmos  w=4u   l=0.5u  ng=1   $ 40 uA tail
+xtha   cmpx   pairn  ttail vss sg13_lv_nmos  w=40u  l=0.5u  ng=8   $ signal side, 0.4 uA/um, gm/ID 25
+xthb   cmpy   pairp  ttail vss sg13_lv_nmos  w=80u  l=0.5u  ng=16  $ twice xtha
 
-* loads with partial positive feedback
-* The cross pair is 0.8 of the diodes, which multiplies the gain by five
-* without hysteresis, so the ratio alone sets the threshold.
-xtdx   cmpx   cmpx   vdd  vdd  sg13_lv_pmos  w=20u  l=0.2u  ng=4   $ diode, 70 mV on xthb at ss_cold
-xtdy   cmpy   cmpy   vdd  vdd  sg13_lv_pmos  w=20u  l=0.2u  ng=4   $ diode, 70 mV on xthb at ss_cold
-xtcx   cmpx   cmpy   vdd  vdd  sg13_lv_pmos  w=16u  l=0.2u  ng=4   $ cross, 0.8 of the diode
-xtcy   cmpy   cmpx   vdd  vdd  sg13_lv_pmos  w=16u  l=0.2u  ng=4   $ cross, 0.8 of the diode
+* diode loads, no positive feedback
+xtdx   cmpx   cmpx   vdd  vdd  sg13_lv_pmos  w=20u  l=0.5u  ng=4   $ long L for matching
+xtdy   cmpy   cmpy   vdd  vdd  sg13_lv_pmos  w=20u  l=0.5u  ng=4
 xwcx   cmpx   vss    cparasitic   c=5f                    $ wire estimate
 xwcy   cmpy   vss    cparasitic   c=5f                    $ wire estimate
 
-* output stage, half the diode currents
-xtox   cmpz   cmpx   vdd  vdd  sg13_lv_pmos  w=10u  l=0.2u  ng=2   $ half of the x diode
-xtoy   cmpm   cmpy   vdd  vdd  sg13_lv_pmos  w=10u  l=0.2u  ng=2   $ half of the y diode
-xtmd   cmpm   cmpm   vss  vss  sg13_lv_nmos  w=4u   l=0.2u  ng=2   $ 1:1 mirror
-xtmo   cmpz   cmpm   vss  vss  sg13_lv_nmos  w=4u   l=0.2u  ng=2   $ 1:1 mirror
+* second stage
+* A 5T stage at 100 uA turns the diode voltages into one swing fast enough to
+* decide inside the lobe. It adds its offset divided by the first stage gain.
+xst    stail  vbn    vss  vss  sg13_lv_nmos  w=10u  l=0.5u  ng=2   $ 100 uA tail
+xsa    sd     cmpy   stail vss sg13_lv_nmos  w=10u  l=0.5u  ng=2   $ 5 uA/um
+xsb    cmpz   cmpx   stail vss sg13_lv_nmos  w=10u  l=0.5u  ng=2   $ 5 uA/um
+xsd    sd     sd     vdd  vdd  sg13_lv_pmos  w=10u  l=0.5u  ng=2   $ mirror diode
+xsm    cmpz   sd     vdd  vdd  sg13_lv_pmos  w=10u  l=0.5u  ng=2   $ mirror output
 
 * CMOS stage
 xa1n   armb   cmpz   vss  vss  sg13_lv_nmos  w=1u   l=0.13u ng=1   $ small load on cmpz

@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from meas import loop, waveform
+from meas import loop, matched, waveform
 from meas.waveform import MeasureError
 
 WALK_LEVELS = ["2u", "6.32u", "20u", "63.2u", "200u", "632u", "2m", "6.32m", "20m"]
@@ -59,25 +59,49 @@ def band_rms(frequency, density, band=NOISE_BAND):
 # Edges of tout against echoes
 # --------------------------------------------------------------------------
 
-def matched_edges(time, tout, threshold, echoes, window):
-    """(delays of matched edges, missing, extra): one rising edge expected in each echo's window."""
+EARLY_SLACK = 0.2e-9
+LATE_SLACK = 1e-9
+
+
+def matched_edges(time, tout, threshold, windows):
+    """(matched edge times, missing, extra): one rising edge expected inside each (start, end) window."""
     rises = waveform.edges(time, tout, threshold, "rise")
-    delays, used = [], set()
-    for peak in echoes:
-        inside = [moment for moment in rises if peak <= moment <= peak + window]
+    matched, used = [], set()
+    for start, end in windows:
+        inside = [moment for moment in rises if start <= moment <= end]
         if inside:
-            delays.append(inside[0] - peak)
+            matched.append(inside[0])
             used.add(inside[0])
     extra = len([moment for moment in rises if moment not in used])
-    return delays, len(echoes) - len(delays), extra
+    return matched, len(windows) - len(matched), extra
+
+
+def expected_edge(time, tcmp, threshold, after):
+    """The echo's first crossing delayed by D: the first falling edge of the delayed comparator
+    output after the echo begins, on a run without noise, where nothing toggles it before."""
+    return waveform.first_crossing(time, tcmp, threshold, "fall", after=after)
+
+
+def timing_windows(time, tcmp, threshold, peaks):
+    """A window around each echo's own crossing plus D, from the start of its first lobe."""
+    windows = []
+    for peak in peaks:
+        expected = expected_edge(time, tcmp, threshold, peak - 4e-9)
+        windows.append((expected - EARLY_SLACK, expected + LATE_SLACK))
+    return windows
 
 
 def function():
     vdd = supply()
-    data = waveform.read_wrdata(folder() / "function.txt", ["tout", "armed", "rearm"], stop=650e-9)
-    delays, missing, extra = matched_edges(data["time"], data["tout"], vdd / 2, [100e-9, 300e-9, 500e-9], 6e-9)
-    for label, delay in zip(["2u", "20m", "20u"], delays):
-        show(f"delay_{label}_ns", delay * 1e9)
+    data = waveform.read_wrdata(folder() / "function.txt", ["tout", "armed", "rearm", "tcmp"], stop=650e-9)
+    peaks = [100e-9, 300e-9, 500e-9]
+    windows = timing_windows(data["time"], data["tcmp"], vdd / 2, peaks)
+    edges, missing, extra = matched_edges(data["time"], data["tout"], vdd / 2, windows)
+    for label, peak, (start, _) in zip(["2u", "20m", "20u"], peaks, windows):
+        show(f"expected_{label}_ns", (start + EARLY_SLACK - peak) * 1e9)
+        inside = [edge for edge in edges if start <= edge <= start + EARLY_SLACK + LATE_SLACK]
+        if inside:
+            show(f"delay_{label}_ns", (inside[0] - peak) * 1e9)
     show("missing", missing)
     show("extra", extra)
     show("edge_errors", missing + extra)
@@ -85,10 +109,13 @@ def function():
 
 def echo():
     vdd = supply()
-    data = waveform.read_wrdata(folder() / "echo.txt", ["tout", "rearm"], stop=400e-9)
-    delays, missing, extra = matched_edges(data["time"], data["tout"], vdd / 2, [50e-9, 250e-9, 350e-9], 6e-9)
+    data = waveform.read_wrdata(folder() / "echo.txt", ["tout", "rearm", "tcmp"], stop=400e-9)
+    peaks = [50e-9, 250e-9, 350e-9]
+    windows = timing_windows(data["time"], data["tcmp"], vdd / 2, peaks)
+    edges, missing, extra = matched_edges(data["time"], data["tout"], vdd / 2, windows)
     if missing or extra:
         raise MeasureError(f"echo bench: {missing} missing and {extra} extra tout edges")
+    delays = [edge - peak for edge, peak in zip(edges, peaks)]
     show("alone_ns", delays[0] * 1e9)
     show("after_ns", delays[2] * 1e9)
     show("shift_ps", abs(delays[2] - delays[0]) * 1e12)
@@ -98,13 +125,16 @@ def echo():
 # Walk
 # --------------------------------------------------------------------------
 
+WALK_PEAK = 8e-9
+
+
 def walk():
     vdd = supply()
     delays, peaks = {}, {}
     for label in WALK_LEVELS:
-        data = waveform.read_wrdata(folder() / f"walk_{label}.txt", ["tout", "in"], stop=25e-9)
-        edge = waveform.first_crossing(data["time"], data["tout"], vdd / 2, "rise", after=10e-9)
-        delays[label] = edge - 15e-9
+        data = waveform.read_wrdata(folder() / f"walk_{label}.txt", ["tout", "in"], stop=17e-9)
+        edge = waveform.first_crossing(data["time"], data["tout"], vdd / 2, "rise", after=WALK_PEAK - 4e-9)
+        delays[label] = edge - WALK_PEAK
         peaks[label] = float(np.max(data["in"]))
         show(f"delay_{label.replace('.', 'p')}_ps", delays[label] * 1e12)
         show(f"in_peak_{label.replace('.', 'p')}_v", peaks[label])
@@ -214,11 +244,15 @@ def input_noise(zt_file, noise_file):
 
 
 def arming_runs(log):
-    """[(amplitude, early, timed, supply)] and the final bracket from the deck's echo lines."""
-    runs, bracket = [], None
+    """[(amplitude, early, timed, supply)], the final bracket and the reference edge from the deck's echo lines."""
+    runs, bracket, reference = [], None, None
     for line in log.split("\n"):
         words = line.split()
-        if words[:1] == ["arming_run"]:
+        if words[:1] == ["arming_reference"]:
+            if len(words) != 2:
+                raise MeasureError(f"garbled line: {line.strip()}")
+            reference = float(words[1])
+        elif words[:1] == ["arming_run"]:
             if len(words) != 5:
                 raise MeasureError(f"garbled line: {line.strip()}")
             runs.append(tuple(float(word) for word in words[1:]))
@@ -228,12 +262,14 @@ def arming_runs(log):
             bracket = (float(words[1]), float(words[2]))
     if len(runs) != 8 or bracket is None:
         raise MeasureError(f"the bisection made {len(runs)} of 8 runs")
-    return runs, bracket
+    if reference is None:
+        raise MeasureError("the deck printed no reference edge")
+    return runs, bracket, reference
 
 
 def arming():
     noise = input_noise("arming_zt.txt", "arming_noise.txt")
-    runs, (low, high) = arming_runs((folder() / "run.log").read_text())
+    runs, (low, high), reference = arming_runs((folder() / "run.log").read_text())
     early = sum(1 for _, before, _, supply in runs if before > supply / 2)
     if early:
         raise MeasureError(f"tout rose before the echo in {early} of 8 runs")
@@ -245,12 +281,13 @@ def arming():
     show("threshold_na", threshold * 1e9)
     show("noise_in_na", noise * 1e9)
     show("thr_over_noise", threshold / noise)
+    show("reference_ns", reference * 1e9)
 
     # Rice's formula at the threshold pair, from .noise (an estimate)
-    pair = waveform.read_wrdata(folder() / "arming_pair.txt", ["p", "n"], stop=22e-9)
+    pair = waveform.read_wrdata(folder() / "arming_pair.txt", ["p", "n", "pa_p", "pa_n"], stop=16e-9)
     lobe = pair["p"] - pair["n"]
-    base = float(np.interp(10e-9, pair["time"], lobe))
-    _, level = waveform.peak(pair["time"], lobe - base, after=12e-9)
+    base = float(np.interp(4e-9, pair["time"], lobe))
+    _, level = waveform.peak(pair["time"], np.abs(lobe - base), after=5e-9)
     spectrum = waveform.read_wrdata(folder() / "arming_pair_noise.txt", ["onoise"])
     keep = (spectrum["time"] >= NOISE_BAND[0]) & (spectrum["time"] <= NOISE_BAND[1] * 1.001)
     frequency, density = spectrum["time"][keep], spectrum["onoise"][keep]
@@ -260,17 +297,67 @@ def arming():
     show("pair_noise_mv", rms * 1e3)
     show("false_arm_per_us", crossing_rate * math.exp(-level ** 2 / (2 * rms ** 2)) * 1e-6)
 
+    # Ideal filter matched to the echo, the bound on false arming
+    echo = pair["pa_p"] - pair["pa_n"]
+    echo = echo - float(np.interp(4e-9, pair["time"], echo))
+    comparator = waveform.read_wrdata(folder() / "arming_noise.txt", ["onoise"])
+    per_unit = matched.matched_snr(pair["time"], echo, comparator["time"], comparator["onoise"]) / (threshold / noise)
+    rate = matched.crossing_rate(pair["time"], echo, comparator["time"], comparator["onoise"])
+    show("ideal_sigma_per_unit", per_unit)
+    show("ideal_false_arm_per_us", rate * math.exp(-(per_unit * threshold / noise) ** 2 / 2) * 1e-6)
+
     # Echoes just above the threshold must give one edge, in time, or none
     late = 0
     for factor in ("1.05", "1.4", "2"):
-        data = waveform.read_wrdata(folder() / f"arming_late_{factor}.txt", ["tout", "vdd"], stop=40e-9)
+        data = waveform.read_wrdata(folder() / f"arming_late_{factor}.txt", ["tout", "vdd"], stop=22e-9)
         rises = waveform.edges(data["time"], data["tout"], float(data["vdd"][-1]) / 2, "rise")
-        late += sum(1 for moment in rises if moment > 20e-9)
+        late += sum(1 for moment in rises if moment > reference + LATE_SLACK)
     show("late_edges", late)
 
 
+# --------------------------------------------------------------------------
+# Edges with input noise
+# --------------------------------------------------------------------------
+
+NOISE_SEEDS = 10
+NOISE_PEAK = 10e-9
+
+
+def noise_edges():
+    vdd = supply()
+    log = (folder() / "run.log").read_text()
+    found = re.search(r"noise_out_rms\s+(\S+)", log)
+    if not found:
+        raise MeasureError("the deck printed no noise level")
+    target = float(found[1])
+    early, late, missing, measured = 0, 0, 0, []
+    for size, label in ((0, "large"), (1, "double")):
+        names = ["tout", "pa_p", "pa_n"]
+        reference = waveform.read_wrdata(folder() / f"noise_edges_{size}_ref.txt", names, stop=22e-9)
+        expected = waveform.first_crossing(reference["time"], reference["tout"], vdd / 2, "rise", after=4e-9)
+        show(f"reference_{label}_ns", (expected - NOISE_PEAK) * 1e9)
+        for seed in range(1, NOISE_SEEDS + 1):
+            data = waveform.read_wrdata(folder() / f"noise_edges_{size}_{seed}.txt", names, stop=22e-9)
+            rises = [moment for moment in waveform.edges(data["time"], data["tout"], vdd / 2, "rise") if moment > 4e-9]
+            if not rises:
+                missing += 1
+            elif rises[0] < expected - LATE_SLACK:
+                early += 1
+            elif rises[0] > expected + LATE_SLACK:
+                late += 1
+            quiet = (data["time"] > 3e-9) & (data["time"] < 6e-9)
+            swing = (data["pa_p"] - data["pa_n"])[quiet]
+            measured.append(float(np.std(swing)))
+    show("noise_target_mv", target * 1e3)
+    show("noise_transient_mv", float(np.sqrt(np.mean(np.square(measured)))) * 1e3)
+    show("early_edges", early)
+    show("late_edges", late)
+    show("missing_edges", missing)
+
+
 BENCHES = {"function": function, "echo": echo, "walk": walk, "ac": ac, "precision": precision,
-           "stab": stab, "startup": startup, "arming": arming, "frontend": frontend}
+           "stab": stab, "startup": startup, "arming": arming, "frontend": frontend,
+           "noise_edges": noise_edges}
 
 
 def main(argv):

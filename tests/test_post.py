@@ -28,21 +28,42 @@ def pulses(edges, stop=100e-9, step=10e-12, width=5e-9):
 
 def test_one_edge_per_echo_matches():
     time, tout = pulses([13e-9, 53e-9])
-    delays, missing, extra = post.matched_edges(time, tout, 0.6, [10e-9, 50e-9], 6e-9)
-    assert delays == pytest.approx([3e-9, 3e-9], abs=20e-12)
+    edges, missing, extra = post.matched_edges(time, tout, 0.6, [(12e-9, 14e-9), (52e-9, 54e-9)])
+    assert edges == pytest.approx([13e-9, 53e-9], abs=20e-12)
     assert (missing, extra) == (0, 0)
 
 
 def test_missing_and_extra_edges_are_counted():
     time, tout = pulses([30e-9, 53e-9])
-    delays, missing, extra = post.matched_edges(time, tout, 0.6, [10e-9, 50e-9], 6e-9)
-    assert (len(delays), missing, extra) == (1, 1, 1)
+    edges, missing, extra = post.matched_edges(time, tout, 0.6, [(12e-9, 14e-9), (52e-9, 54e-9)])
+    assert (len(edges), missing, extra) == (1, 1, 1)
 
 
 def test_late_edge_is_not_taken_for_its_echo():
     time, tout = pulses([17e-9])
-    _, missing, extra = post.matched_edges(time, tout, 0.6, [10e-9], 6e-9)
+    _, missing, extra = post.matched_edges(time, tout, 0.6, [(12e-9, 14e-9)])
     assert (missing, extra) == (1, 1)
+
+
+def test_window_follows_the_delayed_comparator():
+    # tcmp high for the delayed first lobe, 11 to 13.5 ns, for an echo at 10 ns
+    time, tcmp = pulses([11e-9], width=2.5e-9)
+    windows = post.timing_windows(time, tcmp, 0.6, [10e-9])
+    assert windows[0] == pytest.approx((13.5e-9 - post.EARLY_SLACK, 13.5e-9 + post.LATE_SLACK), abs=20e-12)
+
+
+def test_edge_one_period_late_misses_the_window():
+    time, tcmp = pulses([11e-9, 15e-9], width=2.5e-9)
+    _, tout = pulses([17.6e-9])
+    windows = post.timing_windows(time, tcmp, 0.6, [10e-9])
+    _, missing, extra = post.matched_edges(time, tout, 0.6, windows)
+    assert (missing, extra) == (1, 1)
+
+
+def test_silent_comparator_fails():
+    time, tcmp = pulses([])
+    with pytest.raises(MeasureError):
+        post.timing_windows(time, tcmp, 0.6, [10e-9])
 
 
 # --------------------------------------------------------------------------
@@ -103,9 +124,17 @@ def test_upper_corner_needs_a_fall():
 # --------------------------------------------------------------------------
 
 def test_arming_log_is_read():
-    runs, bracket = post.arming_runs((CASES / "arming_run.log").read_text())
+    runs, bracket, reference = post.arming_runs((CASES / "arming_run.log").read_text())
     assert len(runs) == 8
     assert bracket == pytest.approx((6.9e-07, 7.1e-07))
+    assert reference == pytest.approx(12.61e-9)
+
+
+def test_arming_log_without_reference_fails():
+    text = (CASES / "arming_run.log").read_text()
+    cut = "\n".join(line for line in text.split("\n") if "reference" not in line)
+    with pytest.raises(MeasureError, match="reference"):
+        post.arming_runs(cut)
 
 
 def test_arming_log_with_seven_runs_fails():

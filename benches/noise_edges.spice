@@ -1,0 +1,81 @@
+* bazxing noise_edges: edges of echoes with seeded input noise
+* --------------------------------------------------------------------------
+* noise_edges.spice
+* Early and late edges of echoes with seeded input noise
+* --------------------------------------------------------------------------
+
+.include channel.spice
+.param vdd=1.2
+
+* Echo peak at 10 ns; iac carries only the small-signal analyses
+.param amp=20m
+.param sigma=1.0617n
+.param noise=0
+bapd     0      in     i = amp*exp(-0.5*((time-10n)/sigma)^2)
+iac      0      in     dc 0 ac 1
+
+* White input noise, held for 25 ps.
+* Its level is set below so that the rms at the comparator input equals .noise.
+inoise   0      in     dc 0 trrandom(2 25p 0 {noise} 0)
+
+vdd      vdd    0      {vdd}
+xsource  ibias  vdd    bias_source
+xnetwork in     vbl    apd_network
+xdut     in     vbl    ibias  rearm  tout   armed  vdd    0      bazxing
+xload    tout   armed  output_load
+vrearm   rearm_s 0     pwl(0 {vdd} 3n {vdd} 3.05n 0)
+rrearm   rearm_s rearm 50
+
+.control
+set num_threads=1
+
+* --------------------------------------------------------------------------
+* Noise level
+* --------------------------------------------------------------------------
+* The rms of a white current i_n through the chain is i_n times the root of
+* the integral of Zt squared. On a sweep of 50 points a decade, df is
+* f ln(10) / 50.
+ac dec 50 1meg 10g
+let zt_peak = vecmax(mag(v(xdut.pa_p) - v(xdut.pa_n)))
+let zt_square = mean(mag(v(xdut.pa_p) - v(xdut.pa_n))^2 * real(frequency)) * length(frequency) * 2.302585 / 50
+noise v(xdut.pa_p, xdut.pa_n) iac dec 50 1meg 10g
+setplot noise2
+let out_rms = onoise_total
+setplot const
+let density = noise2.out_rms / sqrt(ac1.zt_square)
+let level = density / sqrt(2 * 25p)
+let double = 2 * 5.5 * noise2.out_rms / ac1.zt_peak
+echo "noise_density $&density"
+echo "noise_out_rms $&noise2.out_rms"
+echo "noise_double_threshold $&double"
+
+* --------------------------------------------------------------------------
+* Echoes
+* --------------------------------------------------------------------------
+* Twice the threshold is taken as 11 times the corner's own input noise, twice
+* the middle of the arming window. Each echo first runs without noise for its
+* reference edge.
+save v(tout) v(xdut.pa_p) v(xdut.pa_n)
+let sizes = vector(2)
+let sizes[0] = 20m
+let sizes[1] = double
+foreach size 0 1
+  setplot const
+  let amp = sizes[$size]
+  alterparam amp = $&amp
+  alterparam noise = 0
+  reset
+  tran 10p 22n
+  wrdata noise_edges_{$size}_ref.txt v(tout) v(xdut.pa_p) v(xdut.pa_n)
+  foreach seed 1 2 3 4 5 6 7 8 9 10
+    setseed $seed
+    setplot const
+    alterparam noise = $&level
+    reset
+    tran 10p 22n
+    wrdata noise_edges_{$size}_{$seed}.txt v(tout) v(xdut.pa_p) v(xdut.pa_n)
+  end
+end
+.endc
+
+.end
