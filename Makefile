@@ -53,9 +53,25 @@ corners: rtl
 	$(PYTHON) -m meas.report corners $(foreach c,$(CORNERS),build/corners/$(c)/post.log) > doc/corners.md
 	@cat doc/corners.md
 
-layout model datasheet:
+model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
+
+# --------------------------------------------------------------------------
+# Drawn biquad
+# --------------------------------------------------------------------------
+
+# The channel benches take the extracted biquad once signoff/bazxing.toml gives
+# it a layout key, and the schematic until then.
+layout: rtl build/biquad.gds
+	signoff run signoff/biquad.toml
+	signoff run signoff/bazxing.toml
+
+build/biquad.gds: layout/biquad.py layout/pcell.py
+	$(PYTHON) layout/biquad.py
+
+doc/biquad_layout.png: build/biquad.gds layout/plot.py
+	$${PYTHON_EXE:-python3} layout/plot.py
 
 # --------------------------------------------------------------------------
 # Tests and sign-off

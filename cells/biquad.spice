@@ -88,10 +88,6 @@ xf1n    mid_n      cmfb1_in   vdd        vdd  sg13_lv_pmos w=60u   l=0.5u ng=12
 xcm1p   mid_p      mid_cm     vss        rppd w=0.5u  l=48.7u
 xcm1n   mid_n      mid_cm     vss        rppd w=0.5u  l=48.7u
 
-* wire, estimate
-xw1p    mid_p      vss        cparasitic c=10f
-xw1n    mid_n      vss        cparasitic c=10f
-
 * --------------------------------------------------------------------------
 * second integrator
 * --------------------------------------------------------------------------
@@ -121,10 +117,6 @@ xf2n    outn       cmfb2_in   vdd        vdd  sg13_lv_pmos w=60u   l=0.5u ng=12
 * Q of 0.7, 880 ohm across the output with the sense tap at its middle
 xdamp_p outp       out_cm     vss        rppd w=2u    l=3.14u
 xdamp_n outn       out_cm     vss        rppd w=2u    l=3.14u
-
-* wire, estimate
-xw2p    outp       vss        cparasitic c=10f
-xw2n    outn       vss        cparasitic c=10f
 
 * --------------------------------------------------------------------------
 * common-mode feedback
