@@ -5,6 +5,7 @@
 # --------------------------------------------------------------------------
 
 import json
+import math
 import os
 import subprocess
 import sys
@@ -39,64 +40,64 @@ PAIRS = [
     ("xm3", 10, 0.3, 36, ("outn", "mid_p", "s3p"), ("outp", "mid_n", "s3n")),
 ]
 
-# name, w, l, ng, drain, gate, source
+# MOS rows: name, w, l, ng, drain, gate, source. Resistors that sit in a MOS
+# row (name, w, l, bottom end, top end) keep the CMFB sense taps local.
 NMOS = [
-    ("xrefd", 5, 0.5, 1, "ref_diode", "ref_diode", "vss"),
     ("xt1p", 45, 0.5, 9, "s1p", "vbn", "vss"),
-    ("xt1n", 45, 0.5, 9, "s1n", "vbn", "vss"),
     ("xt2p", 54, 0.5, 12, "s2p", "vbn", "vss"),
-    ("xt2n", 54, 0.5, 12, "s2n", "vbn", "vss"),
     ("xt3p", 81, 0.5, 18, "s3p", "vbn", "vss"),
-    ("xt3n", 81, 0.5, 18, "s3n", "vbn", "vss"),
     ("xtc1", 10, 0.5, 2, "tail_cm1", "vbn", "vss"),
+    ("xcm1p", 0.5, 48.7, "mid_p", "mid_cm"),
     ("xa1", 20, 0.3, 4, "sense1", "mid_cm", "tail_cm1"),
+    ("xcm1n", 0.5, 48.7, "mid_n", "mid_cm"),
     ("xb1", 20, 0.3, 4, "cmfb1_out", "cm_ref", "tail_cm1"),
-    ("xtc2", 10, 0.5, 2, "tail_cm2", "vbn", "vss"),
-    ("xa2", 20, 0.3, 4, "sense2", "out_cm", "tail_cm2"),
+    ("xrs1", 4, 1.0, "s1p", "s1n"),
+    ("xrs2", 2, 6.45, "s2p", "s2n"),
+    ("xrefd", 5, 0.5, 1, "ref_diode", "ref_diode", "vss"),
+    ("xrs3", 2, 3.74, "s3p", "s3n"),
     ("xb2", 20, 0.3, 4, "cmfb2_out", "cm_ref", "tail_cm2"),
+    ("xdamp_p", 2, 3.14, "outp", "out_cm"),
+    ("xa2", 20, 0.3, 4, "sense2", "out_cm", "tail_cm2"),
+    ("xdamp_n", 2, 3.14, "outn", "out_cm"),
+    ("xtc2", 10, 0.5, 2, "tail_cm2", "vbn", "vss"),
+    ("xt3n", 81, 0.5, 18, "s3n", "vbn", "vss"),
+    ("xt2n", 54, 0.5, 12, "s2n", "vbn", "vss"),
+    ("xt1n", 45, 0.5, 9, "s1n", "vbn", "vss"),
 ]
 PMOS = [
-    ("xrefp", 5, 0.5, 1, "cm_bias", "vbp", "vdd"),
     ("xl1p", 152, 0.5, 38, "mid_p", "vbp", "vdd"),
     ("xf1p", 60, 0.5, 12, "mid_p", "cmfb1_in", "vdd"),
-    ("xf1n", 60, 0.5, 12, "mid_n", "cmfb1_in", "vdd"),
-    ("xl1n", 152, 0.5, 38, "mid_n", "vbp", "vdd"),
     ("xl2p", 110, 0.5, 22, "outp", "vbp", "vdd"),
     ("xf2p", 60, 0.5, 12, "outp", "cmfb2_in", "vdd"),
-    ("xf2n", 60, 0.5, 12, "outn", "cmfb2_in", "vdd"),
-    ("xl2n", 110, 0.5, 22, "outn", "vbp", "vdd"),
     ("xda1", 30, 0.5, 6, "sense1", "sense1", "vdd"),
     ("xdb1", 15, 0.5, 3, "cmfb1_out", "cmfb1_out", "vdd"),
-    ("xda2", 30, 0.5, 6, "sense2", "sense2", "vdd"),
+    ("xrefp", 5, 0.5, 1, "cm_bias", "vbp", "vdd"),
     ("xdb2", 15, 0.5, 3, "cmfb2_out", "cmfb2_out", "vdd"),
+    ("xda2", 30, 0.5, 6, "sense2", "sense2", "vdd"),
+    ("xf2n", 60, 0.5, 12, "outn", "cmfb2_in", "vdd"),
+    ("xl2n", 110, 0.5, 22, "outn", "vbp", "vdd"),
+    ("xf1n", 60, 0.5, 12, "mid_n", "cmfb1_in", "vdd"),
+    ("xl1n", 152, 0.5, 38, "mid_n", "vbp", "vdd"),
 ]
 
 # name, w, l, bottom end, top end
-RESISTORS = [
+RESISTORS_BIAS = [
+    ("xrgp", 1.5, 7.2, "gate_p", "cm_bias"),
     ("xreft", 0.5, 42, "vdd", "cm_bias"),
     ("xrefb", 0.5, 11.5, "cm_bias", "ref_diode"),
     ("xreff", 0.5, 48.7, "cm_bias", "cm_ref"),
-    ("xrgp", 1.5, 7.2, "gate_p", "cm_bias"),
     ("xrgn", 1.5, 7.2, "gate_n", "cm_bias"),
-    ("xrs1", 4, 1.0, "s1p", "s1n"),
-    ("xrs2", 2, 6.45, "s2p", "s2n"),
-    ("xrs3", 2, 3.74, "s3p", "s3n"),
-    ("xcm1p", 0.5, 48.7, "mid_p", "mid_cm"),
-    ("xcm1n", 0.5, 48.7, "mid_n", "mid_cm"),
-    ("xdamp_p", 2, 3.14, "outp", "out_cm"),
-    ("xdamp_n", 2, 3.14, "outn", "out_cm"),
 ]
-
-# Arrays split each capacitor into four equal squares, so the area and the
-# value are kept. Side A is the p capacitor, side B the n capacitor, and each
-# side gives (top plate, bottom plate).
+# Arrays split each capacitor into four equal squares. The area is kept, and
+# the longer plate edge adds under 0.5 % to the value. Side A is the p
+# capacitor, side B the n capacitor, each given as (top plate, bottom plate).
 PATTERN = ["ABBA", "BAAB"]
-ARRAYS_LOW = [
+INTEGRATOR_ARRAYS = [
     ("xc1", 16.45, ("mid_p", "vss"), ("mid_n", "vss")),
     ("xc2", 11.95, ("outp", "vss"), ("outn", "vss")),
 ]
 SINGLES = [("xrefc", 26, "cm_bias", "vss"), ("xreffc", 36.5, "cm_ref", "vss")]
-ARRAYS_HIGH = [("xcc", 31.6, ("inp", "gate_p"), ("inn", "gate_n"))]
+INPUT_ARRAYS = [("xcc", 31.6, ("inp", "gate_p"), ("inn", "gate_n"))]
 
 # --------------------------------------------------------------------------
 # Drawing primitives
@@ -185,11 +186,11 @@ def all_jobs():
     for _, w, l, _, _, _ in PAIRS:
         jobs.update([mos_job("nmos", w, l, 2)])
     for model, table in (("nmos", NMOS), ("pmos", PMOS)):
-        for _, w, l, ng, *_ in table:
+        for _, w, l, ng, *_ in (entry for entry in table if len(entry) == 7):
             jobs.update([mos_job(model, w, l, ng)])
-    for _, w, l, *_ in RESISTORS:
+    for _, w, l, *_ in RESISTORS_BIAS + [entry for entry in NMOS if len(entry) == 5]:
         jobs[variant("rppd", w=w, l=l)] = ("rppd", {"model": "res_rppd", "w": um(w), "l": um(l), "b": "0"})
-    for _, side, *_ in ARRAYS_LOW + ARRAYS_HIGH + SINGLES:
+    for _, side, *_ in INTEGRATOR_ARRAYS + INPUT_ARRAYS + SINGLES:
         jobs[variant("cmim", s=side)] = ("cmim", {"model": "cap_cmim", "w": um(side), "l": um(side)})
     return jobs
 
@@ -244,7 +245,14 @@ def mos_row(cell, devices, pcells, model):
     points = []
     x = 0.0
     tallest = 0.0
-    for name, w, l, ng, drain, gate, source in devices:
+    for entry in devices:
+        if len(entry) == 5:
+            found, slot, height = place_resistor(cell, pcells, x, entry)
+            points += found
+            tallest = max(tallest, height - 1.3)
+            x += slot
+            continue
+        name, w, l, ng, drain, gate, source = entry
         pcell = pcells[mos_job(model, w, l, ng)[0]]
         fingers, strips, height, width = place_mos(cell, pcell, x + 0.6, 0.0)
         slot = max(width + 1.2, 3 * STUB + 0.4)
@@ -300,7 +308,9 @@ def pair_row(cell, pair, pcells):
     nets = {"dA": side_a[0], "gA": side_a[1], "sA": side_a[2],
             "dB": side_b[0], "gB": side_b[1], "sB": side_b[2]}
     points = [(nets[key], start + pitch + index * STUB, lines[key], "m2")
-              for index, key in enumerate(["gA", "gB", "sA", "sB", "dA", "dB"])]
+              for index, key in enumerate(["gA", "sA", "dA"])]
+    points += [(nets[key], end - pitch - 0.2 - index * STUB, lines[key], "m2")
+               for index, key in enumerate(["gB", "sB", "dB"])]
     return points, end + 1.0, height + 1.8
 
 
@@ -308,7 +318,7 @@ def tap_strip(cell, pcells, kind, length, net, points):
     """Substrate or well tap along the row, under the devices."""
     pcell = pcells[variant(kind, w=1, l=length)]
     # the tap is drawn upright, so turn it to lie along the row
-    cell.add(gdstk.Reference(pcell, (snap(length), -2.0), rotation=1.5707963267948966))
+    cell.add(gdstk.Reference(pcell, (snap(length), -2.0), rotation=math.pi / 2))
     x = length - 0.6
     square(cell, "m1", x, -1.5, 0.38)
     via(cell, "m1", "m2", x, -1.5)
@@ -316,28 +326,46 @@ def tap_strip(cell, pcells, kind, length, net, points):
 
 
 # --------------------------------------------------------------------------
-# Resistor row
+# Resistors
 # --------------------------------------------------------------------------
 
 
-def resistor_row(cell, pcells):
+def place_resistor(cell, pcells, x, entry):
+    """Resistor in a slot from x, both ends brought to Metal2."""
+    name, w, l, bottom, top = entry
+    pcell = pcells[variant("rppd", w=w, l=l)]
+    cell.add(gdstk.Reference(pcell, (snap(x + 0.6), 0.0)))
+    ends = sorted(shapes(pcell, "m1"), key=lambda b: b[1])
+    centre = x + 0.6 + w / 2
+    low_y = (ends[0][1] + ends[0][3]) / 2
+    high_y = (ends[-1][1] + ends[-1][3]) / 2
+    via(cell, "m1", "m2", centre, low_y)
+    via(cell, "m1", "m2", centre, high_y)
+    box(cell, "m2", centre - 0.19, high_y - LINE / 2, centre + w / 2 + 1.2, high_y + LINE / 2)
+    points = [(bottom, centre, low_y, "m2"), (top, centre + w / 2 + 1.0, high_y, "m2")]
+    return points, w + 3.0, l + 1.0
+
+
+def resistor_row(cell, pcells, table):
     points = []
     x = 0.0
     tallest = 0.0
-    for name, w, l, bottom, top in RESISTORS:
-        pcell = pcells[variant("rppd", w=w, l=l)]
-        cell.add(gdstk.Reference(pcell, (snap(x + 0.6), 0.0)))
-        ends = sorted(shapes(pcell, "m1"), key=lambda b: b[1])
-        centre = x + 0.6 + w / 2
-        low_y = (ends[0][1] + ends[0][3]) / 2
-        high_y = (ends[-1][1] + ends[-1][3]) / 2
-        via(cell, "m1", "m2", centre, low_y)
-        via(cell, "m1", "m2", centre, high_y)
-        box(cell, "m2", centre - 0.19, high_y - LINE / 2, centre + w / 2 + 1.2, high_y + LINE / 2)
-        points += [(bottom, centre, low_y, "m2"), (top, centre + w / 2 + 1.0, high_y, "m2")]
-        tallest = max(tallest, l)
-        x += w + 3.0
-    return points, x, tallest + 1.0
+    for entry in table:
+        found, slot, height = place_resistor(cell, pcells, x, entry)
+        points += found
+        tallest = max(tallest, height)
+        x += slot
+    return points, x, tallest
+
+
+def bias_row(cell, pcells):
+    """Bias resistors with the bias capacitors beside them, plates brought out on top."""
+    points, x, height = resistor_row(cell, pcells, RESISTORS_BIAS)
+    for name, side, top_net, bottom_net in SINGLES:
+        found, x = cap_single(cell, pcells, x + 1.0, 0.0, side, top_net, bottom_net, up=True)
+        points += found
+        height = max(height, side + 4.0)
+    return points, x, height
 
 
 # --------------------------------------------------------------------------
@@ -443,19 +471,24 @@ def cap_array(cell, pcells, x0, y0, name, side, side_a, side_b):
     return points, x0 + right + 15.0, y0 + top, y0 + drop_y - 1.0
 
 
-def cap_single(cell, pcells, x0, y0, side, top_net, bottom_net):
-    """One capacitor, both plates brought out below it."""
+def cap_single(cell, pcells, x0, y0, side, top_net, bottom_net, up=False):
+    """One capacitor, both plates brought out on one side of it."""
     pcell = pcells[variant("cmim", s=side)]
     plate = shapes(pcell, "tm1")[0]
     cell.add(gdstk.Reference(pcell, (snap(x0), snap(y0))))
+    edge, inner = (y0 + side, y0 + plate[3] - 0.5) if up else (y0, y0 + plate[1] + 0.5)
+
+    def out(distance):
+        return edge + distance if up else edge - distance
+
     top_x, bottom_x = x0 + 0.3 * side, x0 + 0.7 * side
-    box(cell, "tm1", top_x - 1, y0 + plate[1] + 0.5, top_x + 1, y0 - 3.2)
-    square(cell, "topvia1", top_x, y0 - 2.3, 0.42)
-    box(cell, "m5", top_x - 0.5, y0 - 3.0, top_x + 0.5, y0 - 1.4)
-    via(cell, "m3", "m5", top_x, y0 - 1.8)
-    box(cell, "m5", bottom_x - 0.5, y0 - 0.6, bottom_x + 0.5, y0 - 2.4)
-    via(cell, "m3", "m5", bottom_x, y0 - 2.0)
-    return [(top_net, top_x, y0 - 1.8, None), (bottom_net, bottom_x, y0 - 2.0, None)], x0 + side + 6.0
+    box(cell, "tm1", top_x - 1, inner, top_x + 1, out(3.2))
+    square(cell, "topvia1", top_x, out(2.3), 0.42)
+    box(cell, "m5", top_x - 0.5, out(3.0), top_x + 0.5, out(1.4))
+    via(cell, "m3", "m5", top_x, out(1.8))
+    box(cell, "m5", bottom_x - 0.5, out(0.6), bottom_x + 0.5, out(2.4))
+    via(cell, "m3", "m5", bottom_x, out(2.0))
+    return [(top_net, top_x, out(1.8), None), (bottom_net, bottom_x, out(2.0), None)], x0 + side + 6.0
 
 
 # --------------------------------------------------------------------------
@@ -501,16 +534,25 @@ def channel(cell, points, base, tracks):
     return y + 0.4
 
 
-def trunks(cell, tracks):
-    x = -2.0
+def trunks(cell, tracks, edges):
+    """Trunks of the n side of each pair run on the right, all others on the left."""
+    edges = dict(edges)
     for net in sorted(tracks, key=order):
+        side = "right" if net in PAIRED.values() else "left"
+        sign = 1 if side == "right" else -1
         half = width_of(net) / 2
-        x -= half
         heights = sorted({y for y, _ in tracks[net]})
+        if len(heights) == 1 and net not in PORTS:
+            reaches = [px for _, px in tracks[net]]
+            box(cell, "m4", min(reaches) - 0.2, heights[0] - half, max(reaches) + 0.2, heights[0] + half)
+            continue
+        x = edges[side] + sign * half
+        edges[side] += sign * (2 * half + SPACE)
         box(cell, "m3", x - half, heights[0] - half, x + half, heights[-1] + half)
         for track_y in heights:
-            reach = max(px for y, px in tracks[net] if y == track_y)
-            box(cell, "m4", x - half, track_y - width_of(net) / 2, reach + 0.2, track_y + width_of(net) / 2)
+            reaches = [px for y, px in tracks[net] if y == track_y]
+            far = max(reaches) + 0.2 if side == "left" else min(reaches) - 0.2
+            box(cell, "m4", x + sign * half, track_y - half, far, track_y + half)
             via(cell, "m3", "m4", x, track_y)
         if net in PORTS:
             middle = (heights[0] + heights[-1]) / 2
@@ -518,7 +560,6 @@ def trunks(cell, tracks):
             cell.add(gdstk.rectangle((x - half, middle - 0.5), (x + half, middle + 0.5), layer=30, datatype=2))
             cell.add(gdstk.Label(net, (x, middle), layer=30, texttype=2))
             cell.add(gdstk.Label(net, (x, middle), layer=30, texttype=25))
-        x -= half + SPACE
 
 
 # --------------------------------------------------------------------------
@@ -528,7 +569,6 @@ def trunks(cell, tracks):
 
 def build():
     pcells = generate(all_jobs())
-    taps = {}
     library = gdstk.Library("biquad_lib", unit=1e-6, precision=1e-9)
     top = gdstk.Cell("biquad")
     tracks = {}
@@ -538,59 +578,73 @@ def build():
         library.add(cell)
         return cell
 
-    # rows are drawn at the origin first, so the taps can be sized to them
-    rows = []
-    for pair in PAIRS:
-        cell = row_cell(pair[0])
-        points, length, height = pair_row(cell, pair, pcells)
-        rows.append((cell, points, length, height, "ptap1", "vss"))
-    for name, table, model in (("nmos", NMOS, "nmos"), ("pmos", PMOS, "pmos")):
+    def cap_row(name, arrays, singles):
         cell = row_cell(name)
-        points, length, height = mos_row(cell, table, pcells, model)
-        rows.append((cell, points, length, height, "ntap1" if model == "pmos" else "ptap1",
-                     "vdd" if model == "pmos" else "vss"))
-    for cell, points, length, height, kind, net in rows:
-        taps[variant(kind, w=1, l=round(length, 2))] = (kind, {"w": "1u", "l": um(round(length, 2))})
-    pcells.update(generate(taps))
-    for cell, points, length, height, kind, net in rows:
-        tap_strip(cell, pcells, kind, round(length, 2), net, points)
-        if kind == "ntap1":
-            box(cell, "nwell", -0.8, -2.6, length + 0.8, height - 0.9)
-
-    # stack the rows, each with its channel above
-    y = 2.6
-    for cell, points, length, height, kind, net in rows:
-        top.add(gdstk.Reference(cell, (0, snap(y))))
-        shifted = [(n, px, py + y, layer) for n, px, py, layer in points]
-        y = channel(top, shifted, snap(y + height), tracks) + 3.0
-    cell = row_cell("resistors")
-    points, length, height = resistor_row(cell, pcells)
-    top.add(gdstk.Reference(cell, (0, snap(y + 1.0))))
-    shifted = [(n, px, py + y + 1.0, layer) for n, px, py, layer in points]
-    y = channel(top, shifted, snap(y + 1.0 + height), tracks) + 1.0
-
-    # capacitor rows, each with its channel below
-    for group, arrays in (("low", ARRAYS_LOW), ("high", ARRAYS_HIGH)):
-        cell = row_cell(f"caps_{group}")
         points = []
         x = 10.0
         height = 0.0
-        for name, side, side_a, side_b in arrays:
-            found, x, upper, _ = cap_array(cell, pcells, x, 0.0, name, side, side_a, side_b)
+        for array, side, side_a, side_b in arrays:
+            found, x, upper, _ = cap_array(cell, pcells, x, 0.0, array, side, side_a, side_b)
             points += found
             height = max(height, upper)
-        if group == "low":
-            for name, side, top_net, bottom_net in SINGLES:
-                found, x = cap_single(cell, pcells, x + 2.0, -3.1, side, top_net, bottom_net)
-                points += found
-                height = max(height, side)
+        for single, side, top_net, bottom_net in singles:
+            found, x = cap_single(cell, pcells, x + 2.0, -3.1, side, top_net, bottom_net)
+            points += found
+            height = max(height, side)
         lowest = min(py for _, _, py, _ in points) - 1.0
+        return cell, points, x, height, lowest
+
+    # MOS rows are drawn at the origin first, so the taps can be sized to them
+    rows = {}
+    for pair in PAIRS:
+        cell = row_cell(pair[0])
+        rows[pair[0]] = (cell, *pair_row(cell, pair, pcells), "ptap1", "vss")
+    for name, table in (("nmos", NMOS), ("pmos", PMOS)):
+        cell = row_cell(name)
+        tap, net = ("ntap1", "vdd") if name == "pmos" else ("ptap1", "vss")
+        rows[name] = (cell, *mos_row(cell, table, pcells, name), tap, net)
+    taps = {}
+    for cell, points, length, height, kind, net in rows.values():
+        taps[variant(kind, w=1, l=round(length, 2))] = (kind, {"w": "1u", "l": um(round(length, 2))})
+    pcells.update(generate(taps))
+    for cell, points, length, height, kind, net in rows.values():
+        tap_strip(cell, pcells, kind, round(length, 2), net, points)
+        if kind == "ntap1":
+            box(cell, "nwell", -0.8, -2.6, length + 0.8, height - 0.9)
+    cell = row_cell("bias")
+    rows["bias"] = (cell, *bias_row(cell, pcells), None, None)
+    upper_rows = [cap_row(f"caps_{array[0]}", [array], []) for array in INTEGRATOR_ARRAYS]
+
+    # trunks run beside the widest row, clear of the input capacitor drops
+    cell, points, width, height, lowest = cap_row("caps_input", INPUT_ARRAYS, [])
+    centre = max([row[2] for row in rows.values()] + [row[2] for row in upper_rows]) / 2
+    shift = snap(centre - width / 2)
+    drops = [px + shift for _, px, _, _ in points]
+    edges = {"left": min(0.0, min(drops) - 3.0), "right": max(2 * centre, max(drops) + 3.0)}
+
+    # input capacitors at the bottom, turned over so that their drops face up
+    y = height + 2.6
+    top.add(gdstk.Reference(cell, (shift, snap(y)), x_reflection=True))
+    y = channel(top, [(n, px + shift, y - py, None) for n, px, py, _ in points], snap(y - lowest + 1.0), tracks) + 3.0
+
+    # device rows, each with its channel above
+    for name in ["bias", "xm1", "xm2", "xm3", "nmos", "pmos"]:
+        cell, points, length, height, kind, net = rows[name]
+        shift = snap(centre - length / 2)
+        base = y + (2.6 if kind else 1.0)
+        top.add(gdstk.Reference(cell, (shift, snap(base))))
+        shifted = [(n, px + shift, py + base, layer) for n, px, py, layer in points]
+        y = channel(top, shifted, snap(base + height), tracks) + 3.0
+
+    # integrating capacitors on top, each with its channel below
+    for cell, points, width, height, lowest in upper_rows:
+        shift = snap(centre - width / 2)
         offset = y + channel_height(points) + 1.0 - lowest
-        top.add(gdstk.Reference(cell, (0, snap(offset))))
-        channel(top, [(n, px, py + offset, None) for n, px, py, _ in points], y, tracks)
+        top.add(gdstk.Reference(cell, (shift, snap(offset))))
+        channel(top, [(n, px + shift, py + offset, None) for n, px, py, _ in points], y, tracks)
         y = offset + height + 3.0
 
-    trunks(top, tracks)
+    trunks(top, tracks, edges)
     library.add(top)
     for cell in pcells.values():
         library.add(cell)
