@@ -362,7 +362,7 @@ def bias_row(cell, pcells):
     """Bias resistors with the bias capacitors beside them, plates brought out on top."""
     points, x, height = resistor_row(cell, pcells, RESISTORS_BIAS)
     for name, side, top_net, bottom_net in SINGLES:
-        found, x = cap_single(cell, pcells, x + 1.0, 0.0, side, top_net, bottom_net, up=True)
+        found, x = cap_single(cell, pcells, x + 1.0, 0.0, side, top_net, bottom_net)
         points += found
         height = max(height, side + 4.0)
     return points, x, height
@@ -377,12 +377,12 @@ TAB_GAP = 5.6   # under a row whose plates drop tabs to the bottom-plate lines
 MARGIN = 4.1    # dummy ring sheet beyond the outer plates
 
 
-def cap_array(cell, pcells, x0, y0, name, side, side_a, side_b):
+def cap_array(cell, pcells, x0, y0, side, side_a, side_b):
     """Four units a side in common centroid, ringed by dummies on vss.
 
     Top plates go out on TopMetal2 lines, bottom plates drop Metal5 tabs onto
     Metal4 lines in the gap under their row. Side A leaves on the left,
-    side B on the right. Returns drop points and the top edge."""
+    side B on the right. Returns the drop points, the next free x and the top."""
     pcell = pcells[variant("cmim", s=side)]
     plate = shapes(pcell, "tm1")[0]
     columns = len(PATTERN[0]) + 2
@@ -468,34 +468,31 @@ def cap_array(cell, pcells, x0, y0, name, side, side_a, side_b):
               (side_b[0], x0 + spine_b_top, y0 + drop_y, None),
               (side_b[1], x0 + spine_b_bottom, y0 + drop_y, None),
               ("vss", x0 + ring_x, y0 + bottom + 0.5, None)]
-    return points, x0 + right + 15.0, y0 + top, y0 + drop_y - 1.0
+    return points, x0 + right + 15.0, y0 + top
 
 
-def cap_single(cell, pcells, x0, y0, side, top_net, bottom_net, up=False):
-    """One capacitor, both plates brought out on one side of it."""
+def cap_single(cell, pcells, x0, y0, side, top_net, bottom_net):
+    """One capacitor, both plates brought out above it."""
     pcell = pcells[variant("cmim", s=side)]
     plate = shapes(pcell, "tm1")[0]
     cell.add(gdstk.Reference(pcell, (snap(x0), snap(y0))))
-    edge, inner = (y0 + side, y0 + plate[3] - 0.5) if up else (y0, y0 + plate[1] + 0.5)
-
-    def out(distance):
-        return edge + distance if up else edge - distance
-
+    edge = y0 + side
     top_x, bottom_x = x0 + 0.3 * side, x0 + 0.7 * side
-    box(cell, "tm1", top_x - 1, inner, top_x + 1, out(3.2))
-    square(cell, "topvia1", top_x, out(2.3), 0.42)
-    box(cell, "m5", top_x - 0.5, out(3.0), top_x + 0.5, out(1.4))
-    via(cell, "m3", "m5", top_x, out(1.8))
-    box(cell, "m5", bottom_x - 0.5, out(0.6), bottom_x + 0.5, out(2.4))
-    via(cell, "m3", "m5", bottom_x, out(2.0))
-    return [(top_net, top_x, out(1.8), None), (bottom_net, bottom_x, out(2.0), None)], x0 + side + 6.0
+    box(cell, "tm1", top_x - 1, y0 + plate[3] - 0.5, top_x + 1, edge + 3.2)
+    square(cell, "topvia1", top_x, edge + 2.3, 0.42)
+    box(cell, "m5", top_x - 0.5, edge + 3.0, top_x + 0.5, edge + 1.4)
+    via(cell, "m3", "m5", top_x, edge + 1.8)
+    box(cell, "m5", bottom_x - 0.5, edge + 0.6, bottom_x + 0.5, edge + 2.4)
+    via(cell, "m3", "m5", bottom_x, edge + 2.0)
+    return [(top_net, top_x, edge + 1.8, None), (bottom_net, bottom_x, edge + 2.0, None)], x0 + side + 6.0
 
 
 # --------------------------------------------------------------------------
 # Channels and trunks
 # --------------------------------------------------------------------------
 # Each channel holds a Metal4 track for every net it meets. Stubs and drops
-# are Metal3, tracks Metal4, and the tracks run left to one Metal3 trunk a net.
+# are Metal3 and run to the tracks, and the tracks of one net meet on a Metal3
+# trunk at the edge. A net that stays in one channel gets no trunk.
 
 SPACE = 1.0
 
@@ -578,19 +575,15 @@ def build():
         library.add(cell)
         return cell
 
-    def cap_row(name, arrays, singles):
+    def cap_row(name, arrays):
         cell = row_cell(name)
         points = []
         x = 10.0
         height = 0.0
-        for array, side, side_a, side_b in arrays:
-            found, x, upper, _ = cap_array(cell, pcells, x, 0.0, array, side, side_a, side_b)
+        for _, side, side_a, side_b in arrays:
+            found, x, upper = cap_array(cell, pcells, x, 0.0, side, side_a, side_b)
             points += found
             height = max(height, upper)
-        for single, side, top_net, bottom_net in singles:
-            found, x = cap_single(cell, pcells, x + 2.0, -3.1, side, top_net, bottom_net)
-            points += found
-            height = max(height, side)
         lowest = min(py for _, _, py, _ in points) - 1.0
         return cell, points, x, height, lowest
 
@@ -613,10 +606,10 @@ def build():
             box(cell, "nwell", -0.8, -2.6, length + 0.8, height - 0.9)
     cell = row_cell("bias")
     rows["bias"] = (cell, *bias_row(cell, pcells), None, None)
-    upper_rows = [cap_row(f"caps_{array[0]}", [array], []) for array in INTEGRATOR_ARRAYS]
+    upper_rows = [cap_row(f"caps_{array[0]}", [array]) for array in INTEGRATOR_ARRAYS]
 
     # trunks run beside the widest row, clear of the input capacitor drops
-    cell, points, width, height, lowest = cap_row("caps_input", INPUT_ARRAYS, [])
+    cell, points, width, height, lowest = cap_row("caps_input", INPUT_ARRAYS)
     centre = max([row[2] for row in rows.values()] + [row[2] for row in upper_rows]) / 2
     shift = snap(centre - width / 2)
     drops = [px + shift for _, px, _, _ in points]
