@@ -307,10 +307,16 @@ def pair_row(cell, pair, pcells):
         box(cell, "m2", start + pitch - 0.2, line_y - LINE / 2, end - pitch, line_y + LINE / 2)
     nets = {"dA": side_a[0], "gA": side_a[1], "sA": side_a[2],
             "dB": side_b[0], "gB": side_b[1], "sB": side_b[2]}
-    points = [(nets[key], start + pitch + index * STUB, lines[key], "m2")
-              for index, key in enumerate(["gA", "sA", "dA"])]
-    points += [(nets[key], end - pitch - 0.2 - index * STUB, lines[key], "m2")
-               for index, key in enumerate(["gB", "sB", "dB"])]
+    # each stub leaves at the end of the row that faces its net's trunk
+    points = []
+    left, right = start + pitch, end - pitch - 0.2
+    for key in ["gA", "sA", "dA", "gB", "sB", "dB"]:
+        if nets[key] in PAIRED.values():
+            points.append((nets[key], right, lines[key], "m2"))
+            right -= STUB
+        else:
+            points.append((nets[key], left, lines[key], "m2"))
+            left += STUB
     return points, end + 1.0, height + 1.8
 
 
