@@ -435,21 +435,22 @@ def cap_array(cell, pcells, x0, y0, side, side_a, side_b):
             box(cell, "m5", x0 + centre_x - 0.5, y0 + y - 0.6, x0 + centre_x + 0.5, y0 + line_y - 0.4)
             square(cell, "via4", x0 + centre_x, y0 + line_y, 0.19)
 
-            # top plate up to its line
-            top_y = y + side / 2 + (-2.0 if kind == "A" else 2.0)
+            # top plate up to its line, the two sides' lines a half plate apart
+            top_y = y + (snap(side / 4) if kind == "A" else side - snap(side / 4))
             square(cell, "topvia2", x0 + centre_x, y0 + top_y, 0.9)
 
     # bottom-plate and top-plate lines of the inner rows
     for row in range(1, rows - 1):
         y = row_y[row]
+        quarter = snap(side / 4)
         box(cell, "m4", x0 + spine_a_bottom - 0.3, y0 + y - 2.0, x0 + max(reach["A"]) + 0.5, y0 + y - 1.4)
         box(cell, "m4", x0 + min(reach["B"]) - 0.5, y0 + y - 3.9, x0 + spine_b_bottom + 0.3, y0 + y - 3.3)
-        box(cell, "tm2", x0 + spine_a_top - 1, y0 + y + side / 2 - 3, x0 + max(reach["A"]) + 1, y0 + y + side / 2 - 1)
-        box(cell, "tm2", x0 + min(reach["B"]) - 1, y0 + y + side / 2 + 1, x0 + spine_b_top + 1, y0 + y + side / 2 + 3)
+        box(cell, "tm2", x0 + spine_a_top - 1, y0 + y + quarter - 1, x0 + max(reach["A"]) + 1, y0 + y + quarter + 1)
+        box(cell, "tm2", x0 + min(reach["B"]) - 1, y0 + y + side - quarter - 1, x0 + spine_b_top + 1, y0 + y + side - quarter + 1)
 
     # spines down to the drop points under the array
     drop_y = bottom - 3.0
-    upper = row_y[len(PATTERN)] + side / 2 + 3
+    upper = row_y[len(PATTERN)] + 3 * side / 4 + 1
     box(cell, "tm2", x0 + spine_a_top - 1, y0 + drop_y - 1, x0 + spine_a_top + 1, y0 + upper)
     box(cell, "tm2", x0 + spine_b_top - 1, y0 + drop_y - 1, x0 + spine_b_top + 1, y0 + upper)
     box(cell, "m4", x0 + spine_a_bottom - 0.3, y0 + drop_y, x0 + spine_a_bottom + 0.3, y0 + row_y[len(PATTERN)] - 1.4)
