@@ -252,7 +252,7 @@ def mos_row(cell, devices, pcells, model):
             tallest = max(tallest, height - 1.3)
             x += slot
             continue
-        name, w, l, ng, drain, gate, source = entry
+        _, w, l, ng, drain, gate, source = entry
         pcell = pcells[mos_job(model, w, l, ng)[0]]
         fingers, strips, height, width = place_mos(cell, pcell, x + 0.6, 0.0)
         slot = max(width + 1.2, 3 * STUB + 0.4)
@@ -280,7 +280,7 @@ def mos_row(cell, devices, pcells, model):
 
 def pair_row(cell, pair, pcells):
     """Two devices interdigitated unit by unit, a dummy unit at each end."""
-    name, w, l, units, side_a, side_b = pair
+    _, w, l, units, side_a, side_b = pair
     pcell = pcells[mos_job("nmos", w, l, 2)[0]]
     order = "D" + "ABBA" * (units // 2) + "D"
     pitch = mos_geometry(pcell)["width"] + 0.5
@@ -338,7 +338,7 @@ def tap_strip(cell, pcells, kind, length, net, points):
 
 def place_resistor(cell, pcells, x, entry):
     """Resistor in a slot from x, both ends brought to Metal2."""
-    name, w, l, bottom, top = entry
+    _, w, l, bottom, top = entry
     pcell = pcells[variant("rppd", w=w, l=l)]
     cell.add(gdstk.Reference(pcell, (snap(x + 0.6), 0.0)))
     ends = sorted(shapes(pcell, "m1"), key=lambda b: b[1])
@@ -367,7 +367,7 @@ def resistor_row(cell, pcells, table):
 def bias_row(cell, pcells):
     """Bias resistors with the bias capacitors beside them, plates brought out on top."""
     points, x, height = resistor_row(cell, pcells, RESISTORS_BIAS)
-    for name, side, top_net, bottom_net in SINGLES:
+    for _, side, top_net, bottom_net in SINGLES:
         found, x = cap_single(cell, pcells, x + 1.0, 0.0, side, top_net, bottom_net)
         points += found
         height = max(height, side + 4.0)
