@@ -82,7 +82,7 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl build/biquad.gds
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
