@@ -8,21 +8,20 @@ tcomp_pulse: post-amplifier and timing comparator, crossing delay against amplit
 .include ../../cells/postamp.spice
 .include ../../cells/tcomp.spice
 
-.temp 27
-.param supply = 1.2
+.param vdd = 1.2
 .options method=gear reltol=1e-4
 
 * --------------------------------------------------------------------------
-* supply and bias
+* Supply and bias
 * --------------------------------------------------------------------------
-vdd   vdd  0    {supply}
+vdd   vdd  0    {vdd}
 ibn   vdd  vbn  100u
 xmbn  vbn  vbn  0    0   sg13_lv_nmos w=10u l=0.5u ng=2
 ibp   vbp  0    100u
 xmbp  vbp  vbp  vdd  vdd sg13_lv_pmos w=20u l=0.5u ng=4
 
 * --------------------------------------------------------------------------
-* damped sine from the biquad outputs
+* Damped sine from the biquad outputs
 * --------------------------------------------------------------------------
 * The control section sets the differential amplitude (amplitude) per run.
 * The first input zero crossing is at 5 ns plus half a period of 225 MHz.
@@ -34,7 +33,7 @@ rsp   sp   inp  100
 rsn   sn   inn  100
 
 * --------------------------------------------------------------------------
-* device under test
+* Device under test
 * --------------------------------------------------------------------------
 xpost inp  inn  outp outn vbn vdd 0 postamp
 xtcmp outp outn tcmp vbn vbp vdd 0 tcomp
@@ -48,66 +47,71 @@ xlt   tcmp 0    cparasitic c=15f
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(tcmp)
-set worst_late = -1e9
-set worst_early = 1e9
+save v(vdd) v(outp) v(outn) v(xtcmp.tfast) v(tcmp)
 set tcomp_late = -1e9
 set tcomp_early = 1e9
-set echo_late = -1e9
-set echo_early = 1e9
+set delay_long = -1e9
+set delay_short = 1e9
+set large_late = -1e9
+set large_early = 1e9
 
-* The smallest echo (2 uA) reaches the comparator input at 20 mV to 40 mV,
-* which is about 5 mV here, so the echo spread starts at 5 mV.
-foreach millivolt 2 5 10 20 50 100 200
-  alterparam amplitude = {$millivolt}m
+* The first lobe at the comparator input is about 3.4 times the amplitude set
+* here, so 1 mV gives 3.4 mV there, and 200 mV gives the largest output.
+foreach microvolt 400 1000 2000 5000 20000 50000 200000
+  alterparam amplitude = {$microvolt}u
   reset
-  tran 2p 12n 0 2p
+  tran 5p 14n 0 5p
 
-  let crossing = 5n + 0.5/225meg
   let level = 0.5*v(vdd)[0]
   let edge = -1
   let post = -1
-  meas tran edge when v(tcmp)=$&level fall=1 td=6.2n
+  let late = -1
+  let difference = v(outp) - v(outn)
+  meas tran peak max difference from=5n to=7.2n
   meas tran post when v(outp)=v(outn) fall=1 td=6.2n
+  meas tran edge when v(xtcmp.tfast)=$&level fall=1 td=6.2n
+  meas tran late when v(tcmp)=$&level fall=1 td=7.5n
 
+  let input = peak*1e3
+  echo "input_peak_mv_$microvolt = $&input"
   if edge > 0
-    let delay = (edge - crossing)*1e12
     let delay_tcomp = (edge - post)*1e12
-    echo "delay_ps_$millivolt = $&delay"
-    echo "delay_from_tcomp_input_ps_$millivolt = $&delay_tcomp"
-    if delay > $worst_late
-      set worst_late = "$&delay"
-    end
-    if delay < $worst_early
-      set worst_early = "$&delay"
-    end
-    if $millivolt >= 5
-      if delay > $echo_late
-        set echo_late = "$&delay"
-      end
-      if delay < $echo_early
-        set echo_early = "$&delay"
-      end
-    end
+    let delay = (late - edge)*1e12
+    echo "delay_from_tcomp_input_ps_$microvolt = $&delay_tcomp"
+    echo "d_fall_ps_$microvolt = $&delay"
     if delay_tcomp > $tcomp_late
       set tcomp_late = "$&delay_tcomp"
     end
     if delay_tcomp < $tcomp_early
       set tcomp_early = "$&delay_tcomp"
     end
+    if $microvolt >= 5000
+      if delay_tcomp > $large_late
+        set large_late = "$&delay_tcomp"
+      end
+      if delay_tcomp < $large_early
+        set large_early = "$&delay_tcomp"
+      end
+    end
+    if delay > $delay_long
+      set delay_long = "$&delay"
+    end
+    if delay < $delay_short
+      set delay_short = "$&delay"
+    end
   else
-    echo "delay_ps_$millivolt = failed"
-    set worst_late = 1e9
+    echo "delay_from_tcomp_input_ps_$microvolt = failed"
+    set tcomp_late = 1e9
   end
   destroy all
 end
 
-let spread = $worst_late - $worst_early
 let spread_tcomp = $tcomp_late - $tcomp_early
-let spread_echo = $echo_late - $echo_early
-echo "delay_spread_ps = $&spread"
+let spread_delay = $delay_long - $delay_short
+let spread_large = $large_late - $large_early
 echo "delay_spread_from_tcomp_input_ps = $&spread_tcomp"
-echo "delay_spread_5mv_to_200mv_ps = $&spread_echo"
+echo "delay_spread_above_5mv_ps = $&spread_large"
+echo "d_spread_ps = $&spread_delay"
 .endc
 
 .end

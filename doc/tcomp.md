@@ -1,0 +1,95 @@
+# Timing comparator (tcomp)
+
+## 1 Design
+
+The timing comparator takes the post-amplifier output and turns the first zero crossing of the
+echo into the falling edge of `tfast`. Four resistor-load NMOS limiting stages are followed by a
+differential-to-CMOS buffer and two inverters. Every stage sits behind its own cap_cmim coupling
+with a 16 MHz corner (input, stage 2, stage 3 and stage 4), so the offsets of the stage ahead never
+reach the next gate. Stages 3 and 4 return their gates to the mid-point of the outputs ahead through
+20 kΩ taps, which keeps the old common mode without a new reference. What remains is the offset of
+stage 4 and the buffer, divided by the gain of three stages.
+
+`tfast` is then delayed by D to give `tcmp`. Each edge of `tfast` starts its own ramp (A for the
+rising edge, B for the falling edge): a 34 µA sink discharges a cap_cmim from vdd, and a comparator
+trips when the ramp reaches `vref`, which sits the same current times 10.3 kΩ (rppd) below vdd. The
+ramp time is therefore R·C and does not depend on the current, the supply or the MOS speed. An
+output latch is set by trip A and reset by trip B. A started ramp runs to its trip even if `tfast`
+turns back first, and it is reset on the opposite phase, so a lobe shorter than D is delayed and not
+lost. The undelayed output is kept as the internal net `tfast` (xdut.xtcomp.tfast in channel benches).
+
+## 2 Ports
+
+The cell has the following ports.
+
+| port | direction | function |
+|---|---|---|
+| `inp`, `inn` | input | post-amplifier output, coupled through 1 pF |
+| `tcmp` | output | comparator output delayed by D, drives the arming logic (15 fF) |
+| `vbn` | input | NMOS bias line, filtered locally to `vbf` |
+| `vbp` | input | not used |
+| `vdd`, `vss` | supply | 1.2 V and ground |
+
+## 3 Delay D
+
+D is the ramp time of about 1.05 ns (xdr times xca or xcb, including 22 fF of device capacitance)
+plus about 0.9 ns from the ramp start, the switch kick, the comparator and the latch. The MOS part
+moves D by 4 % to 5 % over the process corners, and the rppd and cap_cmim corners (each ± 10 %)
+move it by ± 10 %. The falling edge is the timing edge, and the rising edge opens the arming
+window.
+
+D must exceed the second-lobe arming decision of an echo at the threshold (about 1.6 ns) and stay
+below the first-lobe high time of a 20 mA echo (about 2.4 ns) at every corner and crossed corner.
+
+## 4 Results
+
+All figures are from the schematic. Offset and D under mismatch come from `tcomp_offset` with
+seeds 1 to 10 at each corner (`signoff sim ... --samples 10` with the bench listed locally). The
+input-referred offset is the spread of the crossing time of a 16 mV damped sine (15.9 mV/ns at the
+first crossing) times that slope.
+
+The offset and the crossing-time spread at each corner are listed below.
+
+| corner  | offset σ (mV) | crossing σ (ps) | crossing delay, nominal (ps) |
+|---------|---------------|-----------------|------------------------------|
+| tt      | 0.191         | 12.1            | 265                          |
+| ss_cold | 0.128         | 8.1             | 365                          |
+| ss_hot  | 0.208         | 13.1            | 395                          |
+| ff_cold | 0.180         | 11.3            | 154                          |
+
+D was measured on the second lobe of a 100 mV damped sine, nominal (no seeds), and over seeds 1 to
+10. The crossed corners are hand runs of the same deck and stimulus with the kit libraries swapped.
+
+| corner                          | D rising (ps) | D falling (ps) | mismatch (ps) | falling, seeds 1 to 10 (ps) |
+|---------------------------------|---------------|----------------|---------------|-----------------------------|
+| tt                              | 1981          | 1965           | 16            | 1908 to 2045                |
+| ss_cold                         | 2313          | 2276           | 36            | 2208 to 2371                |
+| ss_hot                          | 2390          | 2343           | 47            | 2268 to 2443                |
+| ff_cold                         | 1664          | 1669           | −5            | 1625 to 1735                |
+| ff, res/cap typ, 1.08 V, 105 °C | 2041          | 2014           | 27            |                             |
+| ss, res/cap bcs, 1.08 V, −40 °C | 1915          | 1864           | 51            |                             |
+| ff, res/cap wcs, 1.32 V, −40 °C | 2035          | 2051           | −16           |                             |
+
+Over the seeds the rising-to-falling mismatch has a σ of 48 ps to 68 ps, mostly from the offsets of
+the two ramp comparators.
+
+The crossing delay against amplitude comes from `tcomp_pulse` at tt, where the post-amplifier
+drives the comparator and the delay is taken from the post-amplifier output crossing to `tfast`.
+
+| peak at the comparator input (mV) | 1.4 | 3.4 | 6.9 | 17  | 69  | 168 | 471 |
+|-----------------------------------|-----|-----|-----|-----|-----|-----|-----|
+| delay (ps)                        | 494 | 415 | 359 | 300 | 266 | 278 | 300 |
+
+The supply current at tt is 3.49 mA, against 3.19 mA before D was added (idle, `tcomp_offset`
+without its bench bias).
+
+## 5 Verification
+
+The block benches are plain decks in benches/blocks/ and run with `signoff sim` once listed as a
+`[[bench]]`.
+
+| bench | figures | method |
+|---|---|---|
+| `tcomp_offset` | `input_referred_shift_mv`, `crossing_shift_ps`, `d_rise_ps`, `d_fall_ps`, `supply_ma` | 16 mV and 100 mV damped sines at 225 MHz into the comparator alone, run with seeds |
+| `tcomp_pulse` | `delay_from_tcomp_input_ps_*`, `d_fall_ps_*`, `input_peak_mv_*` | post-amplifier and comparator, seven amplitudes |
+| `tcomp_echo` | `shift_10u_ps`, `lobe_high_20m_ps`, `d_fall_20m_ps` | whole channel, 10 µA alone and 100 ns after a 20 mA echo, latches held clear |
