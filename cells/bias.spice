@@ -1,9 +1,13 @@
 * --------------------------------------------------------------------------
 * bias.spice
-* Reference diodes and bias distribution
+* Reference mirrors and gm-tracking bias
 * --------------------------------------------------------------------------
 
-.subckt bias ibias vbn vbp vdd vss
+.subckt bias ibias vbn vbp vbg vdd vss
+
+* --------------------------------------------------------------------------
+* Fixed reference from ibias
+* --------------------------------------------------------------------------
 
 * NMOS reference
 xmn0   ibias ibias vss   vss  sg13_lv_nmos w=10u l=0.5u ng=2   $ 10 uA/um, gm/ID 10, 0.46 V at tt
@@ -14,5 +18,33 @@ xrn0   ibias vbn   vss   rppd w=0.5u l=10u                       $ 5.5 kohm, wit
 xmn1   vbp   vbn   vss   vss  sg13_lv_nmos w=10u l=0.5u ng=2   $ 1:1 copy of the reference
 xmp0   vbp   vbp   vdd   vdd  sg13_lv_pmos w=20u l=0.5u ng=4   $ 5 uA/um, 0.61 V below vdd at tt
 xcp0   vdd   vbp   cap_cmim w=30u l=30u                          $ 1.35 pF to vdd
+
+* --------------------------------------------------------------------------
+* gm-tracking reference
+* --------------------------------------------------------------------------
+
+* beta multiplier
+* The core runs near weak inversion, where gm = I/(n U_T) and the loop sets
+* I R near n U_T ln 8, so gm R of the copies stays close to constant.
+xmg1   gn1   gn1   vss   vss  sg13_lv_nmos w=40u l=2u ng=8     $ gm/ID near 14 at 50 uA
+xmg2   gpg   gn1   gsrc  vss  sg13_lv_nmos w=320u l=2u ng=64   $ 8x xmg1
+xrg    gsrc  vss   vss   rppd w=2u l=17u                         $ 2.2 kohm, 50 uA in the core at tt
+xmg3   gn1   gpg   vdd   vdd  sg13_lv_pmos w=40u l=1u ng=8     $ long L for mirror accuracy
+xmg4   gpg   gpg   vdd   vdd  sg13_lv_pmos w=40u l=1u ng=8
+xcs    vdd   gpg   cap_cmim w=20u l=20u                          $ 0.6 pF, holds the mirror gate
+
+* output diode
+xmg5   vbg   gpg   vdd   vdd  sg13_lv_pmos w=80u l=1u ng=16    $ twice the core current
+xmg6   vbg   vbg   vss   vss  sg13_lv_nmos w=10u l=0.5u ng=2   $ unit device of every vbg mirror
+xcg    vbg   vss   cap_cmim w=30u l=30u                          $ 1.35 pF, quiet vbg
+
+* start-up
+* With no current in the core, xms2 is off and the weak pull-up lifts gst,
+* so xms3 pulls gpg down until the core conducts. Once vbg is up, xms2 holds
+* gst near ground and xms3 stays off. xms2 senses vbg rather than the core
+* gate, which sits too low at ss_cold to pull gst down.
+xms1   gst   vss   vdd   vdd  sg13_lv_pmos w=0.5u l=10u        $ about 1 uA pull-up
+xms2   gst   vbg   vss   vss  sg13_lv_nmos w=4u l=0.5u         $ sinks well above the pull-up
+xms3   gpg   gst   gn1   vss  sg13_lv_nmos w=1u l=0.5u         $ kick current into the core
 
 .ends bias
