@@ -24,17 +24,18 @@ xcp0   vdd   vbp   cap_cmim w=30u l=30u                          $ 1.35 pF to vd
 * --------------------------------------------------------------------------
 
 * beta multiplier
-* The core runs near weak inversion, where gm = I/(n U_T) and the loop sets
-* I R near n U_T ln 8, so gm R of the copies stays close to constant.
-xmg1   gn1   gn1   vss   vss  sg13_lv_nmos w=40u l=2u ng=8     $ gm/ID near 14 at 50 uA
-xmg2   gpg   gn1   gsrc  vss  sg13_lv_nmos w=320u l=2u ng=64   $ 8x xmg1
-xrg    gsrc  vss   vss   rppd w=2u l=17u                         $ 2.2 kohm, 50 uA in the core at tt
+* The core runs in moderate inversion, where the loop holds gm of xmg1 times
+* xrg near constant. L 4 gave a larger rise of current from ff_cold to ss_hot
+* than L 2, which the chain gain needs, because the biquad stays on vbn.
+xmg1   gn1   gn1   vss   vss  sg13_lv_nmos w=40u l=4u ng=8     $ gm/ID 11 at 47 uA
+xmg2   gpg   gn1   gsrc  vss  sg13_lv_nmos w=320u l=4u ng=64   $ 8x xmg1
+xrg    gsrc  vss   vss   rppd w=2u l=21u                         $ 2.7 kohm, 47 uA in the core at tt
 xmg3   gn1   gpg   vdd   vdd  sg13_lv_pmos w=40u l=1u ng=8     $ long L for mirror accuracy
 xmg4   gpg   gpg   vdd   vdd  sg13_lv_pmos w=40u l=1u ng=8
 xcs    vdd   gpg   cap_cmim w=20u l=20u                          $ 0.6 pF, holds the mirror gate
 
 * output diode
-xmg5   vbg   gpg   vdd   vdd  sg13_lv_pmos w=80u l=1u ng=16    $ twice the core current
+xmg5   vbg   gpg   vdd   vdd  sg13_lv_pmos w=80u l=1u ng=16    $ twice the core current, 94 uA at tt
 xmg6   vbg   vbg   vss   vss  sg13_lv_nmos w=10u l=0.5u ng=2   $ unit device of every vbg mirror
 xcg    vbg   vss   cap_cmim w=30u l=30u                          $ 1.35 pF, quiet vbg
 
@@ -43,7 +44,7 @@ xcg    vbg   vss   cap_cmim w=30u l=30u                          $ 1.35 pF, quie
 * so xms3 pulls gpg down until the core conducts. Once vbg is up, xms2 holds
 * gst near ground and xms3 stays off. xms2 senses vbg rather than the core
 * gate, which sits too low at ss_cold to pull gst down.
-xms1   gst   vss   vdd   vdd  sg13_lv_pmos w=0.5u l=10u        $ about 1 uA pull-up
+xms1   gst   vss   vdd   vdd  sg13_lv_pmos w=0.5u l=10u        $ weak pull-up, long L
 xms2   gst   vbg   vss   vss  sg13_lv_nmos w=4u l=0.5u         $ sinks well above the pull-up
 xms3   gpg   gst   gn1   vss  sg13_lv_nmos w=1u l=0.5u         $ kick current into the core
 

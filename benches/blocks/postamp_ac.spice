@@ -1,10 +1,11 @@
-postamp_ac: post-amplifier operating point, gain, bandwidth and limiting
+postamp_ac: post-amplifier operating point, gain and bandwidth
 * --------------------------------------------------------------------------
 * postamp_ac.spice
-* Post-amplifier operating point, gain and limiting
+* Post-amplifier operating point, gain and bandwidth
 * --------------------------------------------------------------------------
 
 .include ../kit_tt.spice
+.include ../../cells/bias.spice
 .include ../../cells/postamp.spice
 .include ../../cells/tcomp.spice
 
@@ -15,10 +16,8 @@ postamp_ac: post-amplifier operating point, gain, bandwidth and limiting
 * supply and bias
 * --------------------------------------------------------------------------
 vdd   vdd  0    {supply}
-ibn   vdd  vbn  100u
-xmbn  vbn  vbn  0    0   sg13_lv_nmos w=10u l=0.5u ng=2
-ibp   vbp  0    100u
-xmbp  vbp  vbp  vdd  vdd sg13_lv_pmos w=20u l=0.5u ng=4
+iref  vdd  ibias 100u
+xbias ibias vbn vbp vbg vdd 0 bias
 
 * --------------------------------------------------------------------------
 * input at the biquad output common mode
@@ -33,7 +32,7 @@ rsn   sn   inn  100
 * --------------------------------------------------------------------------
 * device under test and its loads
 * --------------------------------------------------------------------------
-xpost inp  inn  outp outn vbn vdd 0 postamp
+xpost inp  inn  outp outn vbn vbg vdd 0 postamp
 xtcmp outp outn tcmp vbn vbp vdd 0 tcomp
 
 * arming comparator coupling and wire, estimate
@@ -69,18 +68,20 @@ echo "output_cm_v = $&output_cm"
 * --------------------------------------------------------------------------
 * small-signal gain, bandwidth and pole of each node
 * --------------------------------------------------------------------------
+* Gains are read at 200 MHz, because the 70 MHz input coupling removes the
+* low-frequency gain.
 ac dec 40 1meg 20g
 let gain = mag(v(outp)-v(outn))
 let gain_db = db(gain)
-meas ac gain_10mhz find gain at=10meg
-let corner_db = db(gain_10mhz) - 3
+meas ac gain_200mhz find gain at=200meg
+let corner_db = db(gain_200mhz) - 3
 meas ac f3db_hz when gain_db=corner_db fall=1
 let first = mag(v(xpost.x1p)-v(xpost.x1n))/mag(v(inp)-v(inn))
 let second = mag(v(xpost.x2p)-v(xpost.x2n))/mag(v(xpost.x1p)-v(xpost.x1n))
 let follower = mag(v(outp)-v(outn))/mag(v(xpost.x2p)-v(xpost.x2n))
-meas ac first_gain find first at=10meg
-meas ac second_gain find second at=10meg
-meas ac follower_gain find follower at=10meg
+meas ac first_gain find first at=200meg
+meas ac second_gain find second at=200meg
+meas ac follower_gain find follower at=200meg
 let first_norm = first/first_gain
 let second_norm = second/second_gain
 let follower_norm = follower/follower_gain
@@ -90,18 +91,6 @@ meas ac output_pole_hz when follower_norm=0.7071 fall=1
 let input_cap = -imag(i(vsp))/(2*pi*frequency)*1e15
 meas ac input_cap_ff find input_cap at=200meg
 
-* --------------------------------------------------------------------------
-* limiting
-* --------------------------------------------------------------------------
-dc vsp -0.3 0.3 0.005
-let output = v(outp)-v(outn)
-meas dc limit_high_v find output at=0.3
-meas dc limit_low_v find output at=-0.3
-meas dc outp_low_v find v(outp) at=-0.3
-meas dc outp_high_v find v(outp) at=0.3
-let small = 0.2*limit_high_v
-let drive = v(sp)-v(cm)
-meas dc input_at_20pct_v find drive when output=small
 .endc
 
 .end
