@@ -3,7 +3,7 @@
 * Main and dummy shunt-feedback TIA
 * --------------------------------------------------------------------------
 
-.subckt tia in vbl out fbk ref vbn vbg vdd vss
+.subckt tia in vbl out fbk ref vbn vdd vss
 
 * --------------------------------------------------------------------------
 * Main amplifier
@@ -47,7 +47,7 @@ xcin   in    vss   cparasitic c=50f                               $ pad and wire
 * --------------------------------------------------------------------------
 
 xmpd   pg    pg    vdd   vdd  sg13_lv_pmos w=7.2u l=0.2u ng=2    $ 1:14 of xmp
-xmnd   pg    vbg   vss   vss  sg13_lv_nmos w=10u l=0.5u ng=2     $ 100 uA at tt, gm-tracking
+xmnd   pg    vbn   vss   vss  sg13_lv_nmos w=10u l=0.5u ng=2     $ 100 uA from the bias block
 
 * The load copies the reference 14 times, and its noise with it, so the
 * gate is filtered (50 kohm, 2 pF, 1.6 MHz) to keep that noise off the input.
