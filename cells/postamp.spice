@@ -44,10 +44,10 @@ xr2a  vdd  x2n  vss rppd w=2u l=12u                          $ 1.6 kohm, drop li
 xr2b  vdd  x2p  vss rppd w=2u l=12u
 
 * output followers
-xm3a  vdd  x2p  outp  vss sg13_lv_nmos w=160u l=0.3u ng=32   $ 6 uA/um, low VGS for tail room at ss_hot
-xm3b  vdd  x2n  outn  vss sg13_lv_nmos w=160u l=0.3u ng=32
-xm3ta outp vbn  vss   vss sg13_lv_nmos w=100u l=0.5u ng=20   $ 1 mA, 3 GHz into 0.5 pF
-xm3tb outn vbn  vss   vss sg13_lv_nmos w=100u l=0.5u ng=20
+xm3a  vdd  x2p  outp  vss sg13_lv_nmos w=100u l=0.3u ng=20   $ 8 uA/um, low VGS for tail room at ss_hot
+xm3b  vdd  x2n  outn  vss sg13_lv_nmos w=100u l=0.3u ng=20
+xm3ta outp vbn  vss   vss sg13_lv_nmos w=80u  l=0.5u ng=16   $ 0.8 mA, 2.9 GHz into 0.5 pF
+xm3tb outn vbn  vss   vss sg13_lv_nmos w=80u  l=0.5u ng=16
 
 * wire loads, estimates
 xw1p  x1p  vss  cparasitic c=3f                              $ pair-to-pair wire

@@ -52,7 +52,7 @@ op
 let supply_current = -i(vdd)
 let postamp_ma = (@n.xpost.xm1t.nsg13_lv_nmos[ids] + @n.xpost.xm2t.nsg13_lv_nmos[ids] + @n.xpost.xm3ta.nsg13_lv_nmos[ids] + @n.xpost.xm3tb.nsg13_lv_nmos[ids])*1e3
 echo "postamp_current_ma = $&postamp_ma"
-foreach device xm1a xm1b xm1t xm2a xm2b xm2t xm3a xm3b xm3ta xm3tb
+foreach device xmcr xm1a xm1b xm1t xm2a xm2b xm2t xm3a xm3b xm3ta xm3tb
   let margin = @n.xpost.{$device}.nsg13_lv_nmos[vds] - @n.xpost.{$device}.nsg13_lv_nmos[vdss]
   let current = @n.xpost.{$device}.nsg13_lv_nmos[ids]*1e6
   echo "vds_minus_vdsat_{$device}_v = $&margin"
