@@ -53,16 +53,17 @@ unit device on `vbg` with its drain held at 0.3 V, as the post-amplifier tails s
 ## 4 Start-up
 
 The supply ramps from 0 V to its corner value in 10 µs, and `vbg` reaches 90 % of its final value
-between 4.0 µs (ff_cold) and 6.1 µs (ss_hot) after the ramp starts, in the block bench and in the
-channel `startup` deck alike. A core that has not started leaves `vbg` at 0 V. The operating point
+between 4.0 µs (ff_cold) and 6.1 µs (ss_hot) after the ramp starts. The block bench and a hand-run
+copy of the channel `startup` deck that also writes `vbg` agree within 0.1 µs and 1 mV. A core that has not started leaves `vbg` at 0 V. The operating point
 is correct when `vbg` (`xdut.vbg` in the channel benches) lies between 0.30 V and 0.65 V at the end
-of the `startup` run. The start-up pull-down `xms2` is a switch and sits in triode by design.
+of the `startup` run. The start-up pull-down `xms2` is a switch and sits in triode by design, and
+the kick device `xms3` carries no current once the core runs.
 
 ## 5 Headroom
 
 The lowest V_DS − V_DSAT on `vbg` and in the post-amplifier is listed below, from a `.op` of the
 whole channel at each corner (schematic), with the supply at 1.08 V. Every device keeps at least
-50 mV.
+50 mV, apart from the two start-up devices of section 4.
 
 | device | ss_cold | ss_hot |
 |---|---|---|
