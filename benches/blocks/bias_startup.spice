@@ -35,10 +35,10 @@ tran 20n 40u uic
 meas tran vdd_start_v find v(vdd) at=1n
 meas tran vbg_end_v find v(vbg) at=40u
 meas tran gst_end_v find v(xbias.gst) at=40u
-meas tran unit_current_ua find i(vloadg) at=40u
+meas tran unit_current find i(vloadg) at=40u
 let settle_level = 0.9*vbg_end_v
 meas tran vbg_settle_s when v(vbg)=settle_level rise=1
-let unit_ua = -unit_current_ua*1e6
+let unit_ua = -unit_current*1e6
 echo "startup_vdd_at_zero_v = $&vdd_start_v"
 echo "startup_vbg_v = $&vbg_end_v"
 echo "startup_gst_v = $&gst_end_v"
