@@ -40,6 +40,9 @@ wrdata arming_pair_noise.txt onoise_spectrum
 * A 2 uA echo gives the corner's own crossing plus D, against which every
 * later edge is judged. Its edge must exist, or the bench fails.
 save v(tout) v(vdd) v(xdut.xacomp.pairp) v(xdut.xacomp.pairn) v(xdut.pa_p) v(xdut.pa_n)
+setplot const
+let reference = 0
+let supply = 0
 alterparam amp = 2u
 reset
 tran 10p 16n

@@ -28,7 +28,7 @@ rsn     cm   inn  200
 * biquad, its next stage and a probe in each loop
 * --------------------------------------------------------------------------
 xbq     inp  inn  outp outn out1 in1 out2 in2 vbn vbp vdd 0 biquad
-xload   outp outn pa_p pa_n vbn vdd 0 postamp
+xload   outp outn pa_p pa_n vbn vbn vdd 0 postamp
 
 vprobe1 out1 in1  dc 0 ac 1
 iprobe1 0    out1 dc 0 ac 0

@@ -17,10 +17,10 @@ xsource  ibias  vdd    bias_source
 xnetwork in     vbl    apd_network
 
 * TIA and biquad, loaded by the post-amplifier
-xbias    ibias  vbn    vbp    vdd    0      bias
+xbias    ibias  vbn    vbp    vbg    vdd    0      bias
 xtia     in     vbl    out    out    ref    vbn    vdd    0      tia
 xbiquad  ref    out    bq_p   bq_n   cm1    cm1    cm2    cm2    vbn    vbp    vdd    0      biquad
-xpostamp bq_p   bq_n   pa_p   pa_n   vbn    vdd    0      postamp
+xpostamp bq_p   bq_n   pa_p   pa_n   vbn    vbg    vdd    0      postamp
 cpa_p    pa_p   0      0.6p
 cpa_n    pa_n   0      0.6p
 

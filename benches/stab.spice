@@ -17,12 +17,12 @@ xnetwork in     vbl    apd_network
 xload    tout   armed  output_load
 vrearm   rearm  0      {vdd}
 
-xbias    ibias  vbn    vbp    vdd    0      bias
+xbias    ibias  vbn    vbp    vbg    vdd    0      bias
 xtia     in     vbl    out    fbk    ref    vbn    vdd    0      tia
 xbiquad  ref    out    bq_p   bq_n   c1o    c1i    c2o    c2i    vbn    vbp    vdd    0      biquad
-xpostamp bq_p   bq_n   pa_p   pa_n   vbn    vdd    0      postamp
+xpostamp bq_p   bq_n   pa_p   pa_n   vbn    vbg    vdd    0      postamp
 xtcomp   pa_p   pa_n   tcmp   vbn    vbp    vdd    0      tcomp
-xacomp   pa_p   pa_n   tcmp   rearm  tout   armed  vbn    vbp    vdd    0      acomp
+xacomp   pa_p   pa_n   tcmp   rearm  tout   armed  vbn    vbp    vbg    vdd    0      acomp
 
 * Probes
 vtia     out    fbk    dc 0 ac {vt}

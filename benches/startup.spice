@@ -19,9 +19,9 @@ rrearm   rearm_s rearm 50
 
 .control
 set num_threads=1
-save v(vdd) v(in) v(vbl) v(xdut.tia_out) v(xdut.tia_ref) v(xdut.bq_p) v(xdut.bq_n) v(xdut.vbn) v(xdut.vbp) v(armed) v(tout)
+save v(vdd) v(in) v(vbl) v(xdut.tia_out) v(xdut.tia_ref) v(xdut.bq_p) v(xdut.bq_n) v(xdut.vbn) v(xdut.vbp) v(xdut.vbg) v(armed) v(tout)
 tran 10n 100u uic
-wrdata startup.txt v(vdd) v(in) v(vbl) v(xdut.tia_out) v(xdut.tia_ref) v(xdut.bq_p) v(xdut.bq_n) v(xdut.vbn) v(xdut.vbp) v(armed) v(tout)
+wrdata startup.txt v(vdd) v(in) v(vbl) v(xdut.tia_out) v(xdut.tia_ref) v(xdut.bq_p) v(xdut.bq_n) v(xdut.vbn) v(xdut.vbp) v(xdut.vbg) v(armed) v(tout)
 .endc
 
 .end

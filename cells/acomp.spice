@@ -3,7 +3,7 @@
 * Arming comparator with arming and output latches
 * --------------------------------------------------------------------------
 
-.subckt acomp inp inn tcmp rearm tout armed vbn vbp vdd vss
+.subckt acomp inp inn tcmp rearm tout armed vbn vbp vbg vdd vss
 
 * --------------------------------------------------------------------------
 * Input coupling
@@ -28,8 +28,9 @@ xcmc   vcm    vss    cap_cmim     w=20u   l=20u           $ 0.6 pF, quiet common
 * Gain stages
 * --------------------------------------------------------------------------
 * Three pairs of about 2.9 each, because gm/gds near 23 at L 0.3 leaves no room
-* for more gain on one resistor load at 1.08 V.
-xg1t   g1tail vbn    vss  vss  sg13_lv_nmos  w=60u  l=0.5u  ng=12  $ 600 uA tail
+* for more gain on one resistor load at 1.08 V. The tails run on vbg, so gm
+* follows 1/R and the gain stays near gm R over the corners.
+xg1t   g1tail vbg    vss  vss  sg13_lv_nmos  w=60u  l=0.5u  ng=12  $ 530 uA at tt, gm tracks the loads
 xg1p   mid1n  gatep  g1tail vss sg13_lv_nmos w=60u  l=0.3u  ng=6   $ 5 uA/um, gm/ID 15
 xg1n   mid1p  gaten  g1tail vss sg13_lv_nmos w=60u  l=0.3u  ng=6   $ 5 uA/um, gm/ID 15
 xg1ln  vdd    mid1n  vss  rppd    w=2u    l=6.2u          $ 840 ohm, 0.23 V drop
@@ -40,7 +41,7 @@ xcf    mid1p  mid1n  cap_cmim     w=20.5u l=20.5u         $ 0.63 pF differential
 xw1p   mid1p  vss    cparasitic   c=20f                   $ wire estimate
 xw1n   mid1n  vss    cparasitic   c=20f                   $ wire estimate
 
-xg2t   g2tail vbn    vss  vss  sg13_lv_nmos  w=60u  l=0.5u  ng=12  $ 600 uA tail
+xg2t   g2tail vbg    vss  vss  sg13_lv_nmos  w=60u  l=0.5u  ng=12  $ 530 uA at tt, gm tracks the loads
 xg2p   mid2n  mid1p  g2tail vss sg13_lv_nmos w=60u  l=0.3u  ng=6   $ 5 uA/um, gm/ID 15
 xg2n   mid2p  mid1n  g2tail vss sg13_lv_nmos w=60u  l=0.3u  ng=6   $ 5 uA/um, gm/ID 15
 xg2ln  vdd    mid2n  vss  rppd    w=2u    l=6.2u          $ 840 ohm, 0.23 V drop
@@ -48,7 +49,7 @@ xg2lp  vdd    mid2p  vss  rppd    w=2u    l=6.2u          $ 840 ohm, 0.23 V drop
 xw2p   mid2p  vss    cparasitic   c=20f                   $ wire estimate
 xw2n   mid2n  vss    cparasitic   c=20f                   $ wire estimate
 
-xg3t   g3tail vbn    vss  vss  sg13_lv_nmos  w=60u  l=0.5u  ng=12  $ 600 uA tail
+xg3t   g3tail vbg    vss  vss  sg13_lv_nmos  w=60u  l=0.5u  ng=12  $ 530 uA at tt, gm tracks the loads
 xg3p   outn   mid2p  g3tail vss sg13_lv_nmos w=60u  l=0.3u  ng=6   $ 5 uA/um, gm/ID 15
 xg3n   outp   mid2n  g3tail vss sg13_lv_nmos w=60u  l=0.3u  ng=6   $ 5 uA/um, gm/ID 15
 xg3ln  vdd    outn   vss  rppd    w=2u    l=6.2u          $ 840 ohm, 0.26 V drop

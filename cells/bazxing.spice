@@ -14,6 +14,6 @@ xtia      in     vbl    tia_out tia_out tia_ref vbn vdd vss tia
 xbiquad   tia_ref tia_out bq_p bq_n  cm1    cm1    cm2    cm2    vbn    vbp    vdd    vss    biquad
 xpostamp  bq_p   bq_n   pa_p   pa_n   vbn    vbg    vdd    vss    postamp
 xtcomp    pa_p   pa_n   tcmp   vbn    vbp    vdd    vss    tcomp
-xacomp    pa_p   pa_n   tcmp   rearm  tout   armed  vbn    vbp    vdd    vss    acomp
+xacomp    pa_p   pa_n   tcmp   rearm  tout   armed  vbn    vbp    vbg    vdd    vss    acomp
 
 .ends bazxing

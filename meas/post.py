@@ -208,7 +208,7 @@ def stab():
 # Start-up
 # --------------------------------------------------------------------------
 
-STARTUP_NODES = ["vdd", "in", "vbl", "tia_out", "tia_ref", "bq_p", "bq_n", "vbn", "vbp", "armed", "tout"]
+STARTUP_NODES = ["vdd", "in", "vbl", "tia_out", "tia_ref", "bq_p", "bq_n", "vbn", "vbp", "vbg", "armed", "tout"]
 
 
 def startup():
@@ -221,7 +221,7 @@ def startup():
     limits = {
         "in": (0.40, 0.70), "vbl": (0.40, 0.70), "in_minus_vbl": (-0.02, 0.02),
         "tia_out": (0.35, 0.80), "tia_ref": (0.35, 0.80), "bq_cm": (0.62, 0.85),
-        "vbn": (0.30, 0.65), "vdd_minus_vbp": (0.45, 0.80),
+        "vbn": (0.30, 0.65), "vdd_minus_vbp": (0.45, 0.80), "vbg": (0.30, 0.65),
         "armed": (-0.05, 0.1 * vdd), "tout": (-0.05, 0.1 * vdd),
     }
     errors = 0

@@ -42,7 +42,7 @@ rrearm rearmsrc rearm 50
 * --------------------------------------------------------------------------
 * Device under test
 * --------------------------------------------------------------------------
-xdut   inp inn tcmp rearm tout armed vbn vbp vdd 0 acomp
+xdut   inp inn tcmp rearm tout armed vbn vbp vbn vdd 0 acomp
 ctout  tout   0      2p
 carmed armed  0      50f
 

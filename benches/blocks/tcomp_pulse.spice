@@ -35,7 +35,7 @@ rsn   sn   inn  100
 * --------------------------------------------------------------------------
 * Device under test
 * --------------------------------------------------------------------------
-xpost inp  inn  outp outn vbn vdd 0 postamp
+xpost inp  inn  outp outn vbn vbn vdd 0 postamp
 xtcmp outp outn tcmp vbn vbp vdd 0 tcomp
 
 * arming comparator coupling and wire, estimate
