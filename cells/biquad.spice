@@ -73,9 +73,12 @@ xrs2    s2p        s2n        vss        rppd w=2u    l=6.45u
 xt2p    s2p        vbn        vss        vss  sg13_lv_nmos w=54u   l=0.5u ng=12
 xt2n    s2n        vbn        vss        vss  sg13_lv_nmos w=54u   l=0.5u ng=12
 
-* 1.6 pF, with the devices about 2.2 pF per side
-xc1p    mid_p      vss        cap_cmim   w=32.9u l=32.9u
-xc1n    mid_n      vss        cap_cmim   w=32.9u l=32.9u
+* 1.1 pF, with the devices and 0.25 pF of drawn wiring about 2 pF per side.
+* The wiring on the source nodes and the drawn junctions lower Q, so this
+* capacitor gives up about twice its wiring and xc2 about half of its own.
+* That keeps the response of the design before layout.
+xc1p    mid_p      vss        cap_cmim   w=27.0u l=27.0u
+xc1n    mid_n      vss        cap_cmim   w=27.0u l=27.0u
 
 * 760 uA fixed from vbp
 xl1p    mid_p      vbp        vdd        vdd  sg13_lv_pmos w=152u  l=0.5u ng=38
@@ -91,8 +94,9 @@ xcm1n   mid_n      mid_cm     vss        rppd w=0.5u  l=48.7u
 * --------------------------------------------------------------------------
 * second integrator
 * --------------------------------------------------------------------------
-* gm3 is 1.7 times gm2 and the first capacitor 1.7 times larger, so the
-* first integrator swings no more than the output with the damping here.
+* gm3 is 1.7 times gm2 and the first integrator node carries 1.4 times the
+* capacitance of the output, so the first integrator swings no more than
+* the output with the damping here.
 
 * gm/ID 19 at L 0.3, 810 uA
 xm3p    outn       mid_p      s3p        vss  sg13_lv_nmos w=360u  l=0.3u ng=72
@@ -103,9 +107,10 @@ xrs3    s3p        s3n        vss        rppd w=2u    l=3.74u
 xt3p    s3p        vbn        vss        vss  sg13_lv_nmos w=81u   l=0.5u ng=18
 xt3n    s3n        vbn        vss        vss  sg13_lv_nmos w=81u   l=0.5u ng=18
 
-* 0.86 pF, with the devices and the 40 fF load about 1.3 pF per side
-xc2p    outp       vss        cap_cmim   w=23.9u l=23.9u
-xc2n    outn       vss        cap_cmim   w=23.9u l=23.9u
+* 0.74 pF, with the devices, 0.21 pF of drawn wiring and the 40 fF load about
+* 1.4 pF per side
+xc2p    outp       vss        cap_cmim   w=22.1u l=22.1u
+xc2n    outn       vss        cap_cmim   w=22.1u l=22.1u
 
 * 550 uA fixed from vbp
 xl2p    outp       vbp        vdd        vdd  sg13_lv_pmos w=110u  l=0.5u ng=22

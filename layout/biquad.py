@@ -93,8 +93,8 @@ RESISTORS_BIAS = [
 # capacitor, side B the n capacitor, each given as (top plate, bottom plate).
 PATTERN = ["ABBA", "BAAB"]
 INTEGRATOR_ARRAYS = [
-    ("xc1", 16.45, ("mid_p", "vss"), ("mid_n", "vss")),
-    ("xc2", 11.95, ("outp", "vss"), ("outn", "vss")),
+    ("xc1", 13.5, ("mid_p", "vss"), ("mid_n", "vss")),
+    ("xc2", 11.05, ("outp", "vss"), ("outn", "vss")),
 ]
 SINGLES = [("xrefc", 26, "cm_bias", "vss"), ("xreffc", 36.5, "cm_ref", "vss")]
 INPUT_ARRAYS = [("xcc", 31.6, ("inp", "gate_p"), ("inn", "gate_n"))]

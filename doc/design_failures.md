@@ -191,3 +191,22 @@ the total, so the breakdown was taken from the spectra.
 With a third of the load, the first pole of the post-amplifier moved from 1.22 GHz to 3.67 GHz and
 widened the band over which its noise counts. A 42 fF cap_cmim across the first loads (`xc1`)
 puts it back at 1.23 GHz.
+
+## 29 Drawn wiring pulled the biquad corner down to 300 MHz
+
+The extracted biquad carried about 250 fF of wiring on `mid_p` and `mid_n`, 210 fF on `outp` and
+`outn` and 170 fF on `gate_p` and `gate_n`. Its -3 dB frequency fell from 354 MHz to 300 MHz
+(biquad block bench, extracted), and the channel gave 15.0 kohm and 104 nA at tt against 18.8 kohm
+and 90 nA on the schematic (`ac` bench, extracted biquad). Taking only the node wiring off the
+integrating capacitors restored the 220 MHz natural frequency but left Q at 0.66 instead of 0.70,
+because the wiring on the degeneration nodes and the drawn junctions lower Q as well. The two
+capacitors were therefore fitted to the magnitude response of the design before layout, which cut
+xc1 from 1.63 pF to 1.10 pF and xc2 from 0.86 pF to 0.74 pF. The extracted biquad now reaches
+355 MHz, and the channel gives 17.9 kohm, 92 nA and 288 MHz at tt (`ac` bench, extracted biquad).
+The CMFB phase margin at ff_cold fell from 56.1 to 51.5 degrees (`biquad_stab`, extracted).
+
+Note that the last 5 percent of transimpedance is lost ahead of the integrators. The wiring on
+`gate_n` and between the two inputs loads the TIA output through xcc near the 200 MHz peak, and the
+integrator capacitors cannot take it back without moving Q. The same gate wiring moves the input
+coupling corner from 19.4 MHz to 18.6 MHz. xrgp and xrgn were kept, because the arming path now
+clears the tail of a 20 mA echo with its own 120 MHz coupling.
