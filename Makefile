@@ -63,12 +63,16 @@ model datasheet:
 
 # The channel benches take the extracted biquad once signoff/bazxing.toml gives
 # it a layout key, and the schematic until then.
-layout: rtl build/biquad.gds
+layout: rtl build/biquad.gds build/extracted/biquad_merged.spice
 	signoff run signoff/biquad.toml
 	signoff run signoff/bazxing.toml
 
 build/biquad.gds: layout/biquad.py layout/pcell.py
 	$(PYTHON) layout/biquad.py
+
+build/extracted/biquad_merged.spice: build/biquad.gds layout/merge.py cells/biquad.spice
+	signoff extract signoff/biquad.toml biquad
+	$(PYTHON) layout/merge.py build/extracted/biquad.spice $@
 
 doc/biquad_layout.png: build/biquad.gds layout/plot.py
 	$${PYTHON_EXE:-python3} layout/plot.py
@@ -82,7 +86,7 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl build/biquad.gds
+signoff: rtl build/biquad.gds build/extracted/biquad_merged.spice
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \

@@ -45,7 +45,7 @@ let reference = 0
 let supply = 0
 alterparam amp = 2u
 reset
-tran 10p 16n
+tran 10p 18n
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
 meas tran reference when v(tout)=$&half rise=1
@@ -67,7 +67,7 @@ while const.step < 8
   setplot const
   alterparam amp = $&middle
   reset
-  tran 10p 16n
+  tran 10p 18n
   meas tran early max v(tout) from=4n to=$&const.opens
   meas tran timed max v(tout) from=$&const.opens to=$&const.closes
   if timed > const.supply / 2
@@ -85,7 +85,7 @@ let const.middle = sqrt(const.low * const.high)
 setplot const
 alterparam amp = $&middle
 reset
-tran 10p 16n
+tran 10p 18n
 wrdata arming_pair.txt v(xdut.xacomp.pairp) v(xdut.xacomp.pairn) v(xdut.pa_p) v(xdut.pa_n)
 
 * Echoes from one to two times the threshold, each run long enough to show a late edge

@@ -284,7 +284,7 @@ def arming():
     show("reference_ns", reference * 1e9)
 
     # Rice's formula at the threshold pair, from .noise (an estimate)
-    pair = waveform.read_wrdata(folder() / "arming_pair.txt", ["p", "n", "pa_p", "pa_n"], stop=16e-9)
+    pair = waveform.read_wrdata(folder() / "arming_pair.txt", ["p", "n", "pa_p", "pa_n"], stop=18e-9)
     lobe = pair["p"] - pair["n"]
     base = float(np.interp(4e-9, pair["time"], lobe))
     _, level = waveform.peak(pair["time"], np.abs(lobe - base), after=5e-9)
