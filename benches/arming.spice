@@ -7,10 +7,10 @@
 .include channel.spice
 .param vdd=1.2
 
-* Echo peak at 8 ns; iac carries only the small-signal analyses
+* Echo peak at 6 ns; iac carries only the small-signal analyses
 .param amp=1u
 .param sigma=1.0617n
-bapd     0      in     i = amp*exp(-0.5*((time-8n)/sigma)^2)
+bapd     0      in     i = amp*exp(-0.5*((time-6n)/sigma)^2)
 iac      0      in     dc 0 ac 1
 
 vdd      vdd    0      {vdd}
@@ -31,21 +31,16 @@ noise v(xdut.pa_p, xdut.pa_n) iac dec 100 1meg 10g
 setplot noise1
 wrdata arming_noise.txt onoise_spectrum
 
-* Noise at the threshold pair, for the false-arming estimate
-noise v(xdut.xacomp.pairp, xdut.xacomp.pairn) iac dec 100 1meg 10g
-setplot noise3
-wrdata arming_pair_noise.txt onoise_spectrum
-
 * Reference edge
 * A 2 uA echo gives the corner's own crossing plus D, against which every
 * later edge is judged. Its edge must exist, or the bench fails.
-save v(tout) v(vdd) v(xdut.xacomp.pairp) v(xdut.xacomp.pairn) v(xdut.pa_p) v(xdut.pa_n)
+save v(tout) v(vdd)
 setplot const
 let reference = 0
 let supply = 0
 alterparam amp = 2u
 reset
-tran 10p 18n
+tran 20p 14n
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
 meas tran reference when v(tout)=$&half rise=1
@@ -56,7 +51,7 @@ let opens = reference - 1n
 let closes = reference + 1n
 echo "arming_reference $&reference"
 
-* Bisection on a correctly timed tout edge, eight runs
+* Bisection on a correctly timed tout edge, 8 runs
 * The bounds live in the const plot, so that every new run still sees them.
 let low = 20n
 let high = 2u
@@ -67,7 +62,7 @@ while const.step < 8
   setplot const
   alterparam amp = $&middle
   reset
-  tran 10p 18n
+  tran 20p 14n
   meas tran early max v(tout) from=4n to=$&const.opens
   meas tran timed max v(tout) from=$&const.opens to=$&const.closes
   if timed > const.supply / 2
@@ -79,24 +74,6 @@ while const.step < 8
   let const.step = const.step + 1
 end
 echo "arming_bracket $&const.low $&const.high"
-
-* Lobes at the threshold pair and the comparator input for an echo at the threshold
-let const.middle = sqrt(const.low * const.high)
-setplot const
-alterparam amp = $&middle
-reset
-tran 10p 18n
-wrdata arming_pair.txt v(xdut.xacomp.pairp) v(xdut.xacomp.pairn) v(xdut.pa_p) v(xdut.pa_n)
-
-* Echoes from one to two times the threshold, each run long enough to show a late edge
-foreach factor 1.05 1.4 2
-  setplot const
-  let larger = const.middle * $factor
-  alterparam amp = $&larger
-  reset
-  tran 10p 22n
-  wrdata arming_late_{$factor}.txt v(tout) v(vdd)
-end
 .endc
 
 .end

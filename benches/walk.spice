@@ -7,10 +7,10 @@
 .include channel.spice
 .param vdd=1.2
 
-* Echo peak at 8 ns, the shortest run that shows the latest edge at every corner
+* Echo peak at 6 ns, the shortest run that shows the latest edge at every corner
 .param amp=2u
 .param sigma=1.0617n
-bapd 0 in i = amp*exp(-0.5*((time-8n)/sigma)^2)
+bapd 0 in i = amp*exp(-0.5*((time-6n)/sigma)^2)
 
 vdd      vdd    0      {vdd}
 xsource  ibias  vdd    bias_source
@@ -28,7 +28,7 @@ save v(tout) v(in)
 foreach level 2u 6.32u 20u 63.2u 200u 632u 2m 6.32m 20m
   alterparam amp = $level
   reset
-  tran 10p 17n
+  tran 20p 14n
   wrdata walk_{$level}.txt v(tout) v(in)
 end
 .endc

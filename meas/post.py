@@ -125,14 +125,14 @@ def echo():
 # Walk
 # --------------------------------------------------------------------------
 
-WALK_PEAK = 8e-9
+WALK_PEAK = 6e-9
 
 
 def walk():
     vdd = supply()
     delays, peaks = {}, {}
     for label in WALK_LEVELS:
-        data = waveform.read_wrdata(folder() / f"walk_{label}.txt", ["tout", "in"], stop=17e-9)
+        data = waveform.read_wrdata(folder() / f"walk_{label}.txt", ["tout", "in"], stop=14e-9)
         edge = waveform.first_crossing(data["time"], data["tout"], vdd / 2, "rise", after=WALK_PEAK - 4e-9)
         delays[label] = edge - WALK_PEAK
         peaks[label] = float(np.max(data["in"]))
@@ -243,7 +243,7 @@ def input_noise(zt_file, noise_file):
     return band_rms(noise["time"], noise["onoise"]) / peak
 
 
-def arming_runs(log):
+def arming_runs(log, count=8):
     """[(amplitude, early, timed, supply)], the final bracket and the reference edge from the deck's echo lines."""
     runs, bracket, reference = [], None, None
     for line in log.split("\n"):
@@ -260,34 +260,44 @@ def arming_runs(log):
             if len(words) != 3:
                 raise MeasureError(f"garbled line: {line.strip()}")
             bracket = (float(words[1]), float(words[2]))
-    if len(runs) != 8 or bracket is None:
-        raise MeasureError(f"the bisection made {len(runs)} of 8 runs")
+    if len(runs) != count or bracket is None:
+        raise MeasureError(f"the bisection made {len(runs)} of {count} runs")
     if reference is None:
         raise MeasureError("the deck printed no reference edge")
     return runs, bracket, reference
 
 
-def arming():
-    noise = input_noise("arming_zt.txt", "arming_noise.txt")
-    runs, (low, high), reference = arming_runs((folder() / "run.log").read_text())
+def bisection(count):
+    """Threshold current of the deck's bisection, checked for early edges and an open bracket."""
+    runs, (low, high), reference = arming_runs((folder() / "run.log").read_text(), count)
     early = sum(1 for _, before, _, supply in runs if before > supply / 2)
     if early:
-        raise MeasureError(f"tout rose before the echo in {early} of 8 runs")
+        raise MeasureError(f"tout rose before the echo in {early} of {count} runs")
     if not any(timed > supply / 2 for _, _, timed, supply in runs):
         raise MeasureError("no run armed, so the threshold lies above the bracket")
     if all(timed > supply / 2 for _, _, timed, supply in runs):
         raise MeasureError("every run armed, so the threshold lies below the bracket")
-    threshold = math.sqrt(low * high)
+    return math.sqrt(low * high), reference
+
+
+def arming():
+    noise = input_noise("arming_zt.txt", "arming_noise.txt")
+    threshold, reference = bisection(8)
     show("threshold_na", threshold * 1e9)
     show("noise_in_na", noise * 1e9)
     show("thr_over_noise", threshold / noise)
     show("reference_ns", reference * 1e9)
 
+
+def arming_late():
+    threshold, reference = bisection(6)
+    show("threshold_na", threshold * 1e9)
+
     # Rice's formula at the threshold pair, from .noise (an estimate)
-    pair = waveform.read_wrdata(folder() / "arming_pair.txt", ["p", "n", "pa_p", "pa_n"], stop=18e-9)
+    pair = waveform.read_wrdata(folder() / "arming_pair.txt", ["p", "n", "pa_p", "pa_n"], stop=14e-9)
     lobe = pair["p"] - pair["n"]
-    base = float(np.interp(4e-9, pair["time"], lobe))
-    _, level = waveform.peak(pair["time"], np.abs(lobe - base), after=5e-9)
+    base = float(np.interp(3e-9, pair["time"], lobe))
+    _, level = waveform.peak(pair["time"], np.abs(lobe - base), after=4e-9)
     spectrum = waveform.read_wrdata(folder() / "arming_pair_noise.txt", ["onoise"])
     keep = (spectrum["time"] >= NOISE_BAND[0]) & (spectrum["time"] <= NOISE_BAND[1] * 1.001)
     frequency, density = spectrum["time"][keep], spectrum["onoise"][keep]
@@ -299,17 +309,21 @@ def arming():
 
     # Ideal filter matched to the echo, the bound on false arming
     echo = pair["pa_p"] - pair["pa_n"]
-    echo = echo - float(np.interp(4e-9, pair["time"], echo))
+    echo = echo - float(np.interp(3e-9, pair["time"], echo))
     comparator = waveform.read_wrdata(folder() / "arming_noise.txt", ["onoise"])
-    per_unit = matched.matched_snr(pair["time"], echo, comparator["time"], comparator["onoise"]) / (threshold / noise)
-    rate = matched.crossing_rate(pair["time"], echo, comparator["time"], comparator["onoise"])
-    show("ideal_sigma_per_unit", per_unit)
-    show("ideal_false_arm_per_us", rate * math.exp(-(per_unit * threshold / noise) ** 2 / 2) * 1e-6)
+    keep = (comparator["time"] >= NOISE_BAND[0]) & (comparator["time"] <= NOISE_BAND[1] * 1.001)
+    noise_frequency, noise_density = comparator["time"][keep], comparator["onoise"][keep]
+    noise_rms = waveform.integrate(noise_frequency, noise_density)
+    ideal = matched.matched_snr(pair["time"], echo, noise_frequency, noise_density)
+    rate = matched.crossing_rate(pair["time"], echo, noise_frequency, noise_density)
+    show("comparator_noise_mv", noise_rms * 1e3)
+    show("ideal_snr_at_threshold", ideal)
+    show("ideal_false_arm_per_us", rate * math.exp(-ideal ** 2 / 2) * 1e-6)
 
     # Echoes just above the threshold must give one edge, in time, or none
     late = 0
     for factor in ("1.05", "1.4", "2"):
-        data = waveform.read_wrdata(folder() / f"arming_late_{factor}.txt", ["tout", "vdd"], stop=22e-9)
+        data = waveform.read_wrdata(folder() / f"arming_late_{factor}.txt", ["tout", "vdd"], stop=19e-9)
         rises = waveform.edges(data["time"], data["tout"], float(data["vdd"][-1]) / 2, "rise")
         late += sum(1 for moment in rises if moment > reference + LATE_SLACK)
     show("late_edges", late)
@@ -357,7 +371,7 @@ def noise_edges():
 
 BENCHES = {"function": function, "echo": echo, "walk": walk, "ac": ac, "precision": precision,
            "stab": stab, "startup": startup, "arming": arming, "frontend": frontend,
-           "noise_edges": noise_edges}
+           "arming_late": arming_late, "noise_edges": noise_edges}
 
 
 def main(argv):

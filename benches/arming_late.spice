@@ -1,0 +1,98 @@
+* bazxing arming_late: late edges and false arming near the threshold
+* --------------------------------------------------------------------------
+* arming_late.spice
+* Late edges and false arming near the threshold
+* --------------------------------------------------------------------------
+
+.include channel.spice
+.param vdd=1.2
+
+* Echo peak at 6 ns; iac carries only the small-signal analyses
+.param amp=1u
+.param sigma=1.0617n
+bapd     0      in     i = amp*exp(-0.5*((time-6n)/sigma)^2)
+iac      0      in     dc 0 ac 1
+
+vdd      vdd    0      {vdd}
+xsource  ibias  vdd    bias_source
+xnetwork in     vbl    apd_network
+xdut     in     vbl    ibias  rearm  tout   armed  vdd    0      bazxing
+xload    tout   armed  output_load
+vrearm   rearm_s 0     pwl(0 {vdd} 3n {vdd} 3.05n 0)
+rrearm   rearm_s rearm 50
+
+.control
+set num_threads=1
+
+* Noise at the comparator input and at the threshold pair
+noise v(xdut.pa_p, xdut.pa_n) iac dec 100 1meg 10g
+setplot noise1
+wrdata arming_noise.txt onoise_spectrum
+noise v(xdut.xacomp.pairp, xdut.xacomp.pairn) iac dec 100 1meg 10g
+setplot noise3
+wrdata arming_pair_noise.txt onoise_spectrum
+
+* Reference edge
+* A 2 uA echo gives the corner's own crossing plus D, against which every
+* later edge is judged. Its edge must exist, or the bench fails.
+save v(tout) v(vdd) v(xdut.xacomp.pairp) v(xdut.xacomp.pairn) v(xdut.pa_p) v(xdut.pa_n)
+setplot const
+let reference = 0
+let supply = 0
+alterparam amp = 2u
+reset
+tran 20p 14n
+meas tran supply find v(vdd) at=1n
+let half = supply / 2
+meas tran reference when v(tout)=$&half rise=1
+let const.reference = reference
+let const.supply = supply
+setplot const
+let opens = reference - 1n
+let closes = reference + 1n
+echo "arming_reference $&reference"
+
+* Bisection on a correctly timed tout edge, 6 runs
+* The bounds live in the const plot, so that every new run still sees them.
+let low = 20n
+let high = 2u
+let middle = 0
+let step = 0
+while const.step < 6
+  let const.middle = sqrt(const.low * const.high)
+  setplot const
+  alterparam amp = $&middle
+  reset
+  tran 20p 14n
+  meas tran early max v(tout) from=4n to=$&const.opens
+  meas tran timed max v(tout) from=$&const.opens to=$&const.closes
+  if timed > const.supply / 2
+    let const.high = const.middle
+  else
+    let const.low = const.middle
+  end
+  echo "arming_run $&const.middle $&early $&timed $&const.supply"
+  let const.step = const.step + 1
+end
+echo "arming_bracket $&const.low $&const.high"
+
+* Lobes at the threshold pair and the comparator input for an echo at the threshold
+let const.middle = sqrt(const.low * const.high)
+setplot const
+alterparam amp = $&middle
+reset
+tran 20p 14n
+wrdata arming_pair.txt v(xdut.xacomp.pairp) v(xdut.xacomp.pairn) v(xdut.pa_p) v(xdut.pa_n)
+
+* Echoes from one to two times the threshold, each run long enough to show a late edge
+foreach factor 1.05 1.4 2
+  setplot const
+  let larger = const.middle * $factor
+  alterparam amp = $&larger
+  reset
+  tran 20p 19n
+  wrdata arming_late_{$factor}.txt v(tout) v(vdd)
+end
+.endc
+
+.end
