@@ -42,11 +42,11 @@ let input_shift = (input_after - 350n - input_alone + 50n)*1e12
 echo "input_shift_10u_ps = $&input_shift"
 
 * first lobe of the 20 mA echo
-* It is taken behind the input coupling, because tfast may already be high
-* at rest when no noise is simulated.
+* It is taken behind the input coupling from 2 mV up to the crossing, because
+* tfast may already be high at rest when no noise is simulated.
 let coupled = v(xdut.xtcomp.a1p) - v(xdut.xtcomp.a1n)
-meas tran lobe_rise when coupled=0 rise=1 td=247n
-meas tran lobe_fall when coupled=0 fall=1 td=248n
+meas tran lobe_rise when coupled=2m rise=1 td=240n
+meas tran lobe_fall when coupled=0 fall=1 td=$&lobe_rise
 let lobe = (lobe_fall - lobe_rise)*1e12
 echo "lobe_high_20m_ps = $&lobe"
 

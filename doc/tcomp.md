@@ -44,8 +44,7 @@ below the first-lobe high time of a 20 mA echo (about 2.4 ns) at every corner an
 ## 4 Results
 
 All figures are from the schematic. Offset and D under mismatch come from `tcomp_offset` with
-seeds 1 to 10 at each corner (`signoff sim ... --samples 10` with the bench listed locally). The
-input-referred offset is the spread of the crossing time of a 16 mV damped sine (15.9 mV/ns at the
+seeds 1 to 10 at each corner. The input-referred offset is the spread of the crossing time of a 16 mV damped sine (15.9 mV/ns at the
 first crossing) times that slope.
 
 The offset and the crossing-time spread at each corner are listed below.
@@ -73,15 +72,37 @@ D was measured on the second lobe of a 100 mV damped sine, nominal (no seeds), a
 Over the seeds the rising-to-falling mismatch has a σ of 48 ps to 68 ps, mostly from the offsets of
 the two ramp comparators.
 
-The crossing delay against amplitude comes from `tcomp_pulse` at tt, where the post-amplifier
-drives the comparator and the delay is taken from the post-amplifier output crossing to `tfast`.
+The noise of D is estimated at about 2 ps rms per edge at tt. A `.noise` hand run of ramp
+comparator A at its trip point gives 10 mV rms at `hita` for a gain of 28, which is 0.36 mV rms
+at its input, or 1.1 ps on the 0.33 V/ns ramp. The sink current noise integrated over the ramp and
+the kT/C of the ramp add about 1.5 ps by hand calculation. No transient noise run was made.
 
-| peak at the comparator input (mV) | 1.4 | 3.4 | 6.9 | 17  | 69  | 168 | 471 |
-|-----------------------------------|-----|-----|-----|-----|-----|-----|-----|
-| delay (ps)                        | 494 | 415 | 359 | 300 | 266 | 278 | 300 |
+The crossing delay against amplitude comes from `tcomp_pulse`, where the post-amplifier drives the
+comparator and the delay is taken from the post-amplifier output crossing to `tfast`. The first-lobe
+peak at the comparator input is given for tt, and it is within 40 % of that at the other corners.
 
-The supply current at tt is 3.49 mA, against 3.19 mA before D was added (idle, `tcomp_offset`
-without its bench bias).
+| peak at tt (mV) | 1.4 | 3.4 | 6.9 | 17  | 69  | 168 | 471 |
+|-----------------|-----|-----|-----|-----|-----|-----|-----|
+| tt (ps)         | 494 | 415 | 359 | 300 | 266 | 278 | 300 |
+| ss_cold (ps)    | 527 | 455 | 411 | 379 | 369 | 374 | 388 |
+| ss_hot (ps)     | 538 | 529 | 484 | 419 | 358 | 359 | 375 |
+| ff_cold (ps)    | 429 | 324 | 266 | 211 | 194 | 214 | 245 |
+
+From the 3.4 mV column to the largest output the spread is 149 ps at tt, 86 ps at ss_cold, 171 ps
+at ss_hot and 130 ps at ff_cold. From the 17 mV column up it is 34, 18, 61 and 51 ps. The cell
+before this change gave 176 ps and 72 ps at tt over the same ranges.
+
+Recovery comes from `tcomp_echo` at tt on the whole channel. A 10 µA echo 100 ns after a 20 mA echo
+crosses 13 ps later at `tfast` than the same echo alone, and 12 ps earlier at the comparator
+input. The couplings have settled by then (τ near 10 ns). What remains is a slow baseline drift that
+the front end leaves after the 20 mA echo, which each coupling turns into a small offset of its own
+sign. The cell before this change gave −10 ps at `tfast` in a hand run of the same deck.
+
+In the same run the first lobe of the 20 mA echo stays above 2 mV behind the input coupling for
+6.1 ns, and D on its crossing is 1950 ps.
+
+The idle supply current at tt is 3.49 mA, against 3.19 mA for the cell without D and without the
+couplings ahead of stages 3 and 4 (hand run of the `tcomp_offset` circuit, bench bias removed).
 
 ## 5 Verification
 
@@ -92,4 +113,4 @@ The block benches are plain decks in benches/blocks/ and run with `signoff sim` 
 |---|---|---|
 | `tcomp_offset` | `input_referred_shift_mv`, `crossing_shift_ps`, `d_rise_ps`, `d_fall_ps`, `supply_ma` | 16 mV and 100 mV damped sines at 225 MHz into the comparator alone, run with seeds |
 | `tcomp_pulse` | `delay_from_tcomp_input_ps_*`, `d_fall_ps_*`, `input_peak_mv_*` | post-amplifier and comparator, seven amplitudes |
-| `tcomp_echo` | `shift_10u_ps`, `lobe_high_20m_ps`, `d_fall_20m_ps` | whole channel, 10 µA alone and 100 ns after a 20 mA echo, latches held clear |
+| `tcomp_echo` | `shift_10u_ps`, `input_shift_10u_ps`, `lobe_high_20m_ps`, `d_fall_20m_ps` | whole channel, 10 µA alone and 100 ns after a 20 mA echo, latches held clear |
