@@ -4,9 +4,10 @@
 
 The timing comparator takes the post-amplifier output and turns the first zero crossing of the
 echo into the falling edge of `tfast`. Four resistor-load NMOS limiting stages are followed by a
-differential-to-CMOS buffer and two inverters. Every stage sits behind its own cap_cmim coupling
-with a 16 MHz corner (input, stage 2, stage 3 and stage 4), so the offsets of the stage ahead never
-reach the next gate. Stages 3 and 4 return their gates to the mid-point of the outputs ahead through
+differential-to-CMOS buffer and two inverters. Every stage sits behind its own cap_cmim coupling,
+so the offset of the stage ahead never reaches the next gate. The input and stage 2 couplings have a
+16 MHz corner. Those of stages 3 and 4 sit at 4 MHz, because a 20 mA echo holds the limited stages
+for about 6 ns, and a faster corner lets their output droop so far that the echo crosses early. Stages 3 and 4 return their gates to the mid-point of the outputs ahead through
 20 kΩ taps, which keeps the old common mode without a new reference. What remains is the offset of
 stage 4 and the buffer, divided by the gain of three stages.
 
@@ -51,10 +52,10 @@ The offset and the crossing-time spread at each corner are listed below.
 
 | corner  | offset σ (mV) | crossing σ (ps) | crossing delay, nominal (ps) |
 |---------|---------------|-----------------|------------------------------|
-| tt      | 0.191         | 12.1            | 265                          |
-| ss_cold | 0.128         | 8.1             | 365                          |
-| ss_hot  | 0.208         | 13.1            | 395                          |
-| ff_cold | 0.180         | 11.3            | 154                          |
+| tt      | 0.182         | 11.5            | 376                          |
+| ss_cold | 0.127         | 8.0             | 467                          |
+| ss_hot  | 0.203         | 12.8            | 495                          |
+| ff_cold | 0.175         | 11.1            | 278                          |
 
 D was measured on the second lobe of a 100 mV damped sine, nominal (no seeds), and over seeds 1 to
 10. The crossed corners are hand runs of the same deck and stimulus with the kit libraries swapped.
@@ -62,9 +63,9 @@ D was measured on the second lobe of a 100 mV damped sine, nominal (no seeds), a
 | corner                          | D rising (ps) | D falling (ps) | mismatch (ps) | falling, seeds 1 to 10 (ps) |
 |---------------------------------|---------------|----------------|---------------|-----------------------------|
 | tt                              | 1981          | 1965           | 16            | 1908 to 2045                |
-| ss_cold                         | 2313          | 2276           | 36            | 2208 to 2371                |
-| ss_hot                          | 2390          | 2343           | 47            | 2268 to 2443                |
-| ff_cold                         | 1664          | 1669           | −5            | 1625 to 1735                |
+| ss_cold                         | 2313          | 2277           | 36            | 2208 to 2371                |
+| ss_hot                          | 2389          | 2344           | 46            | 2269 to 2444                |
+| ff_cold                         | 1664          | 1669           | −5            | 1625 to 1734                |
 | ff, res/cap typ, 1.08 V, 105 °C | 2041          | 2014           | 27            |                             |
 | ss, res/cap bcs, 1.08 V, −40 °C | 1915          | 1864           | 51            |                             |
 | ff, res/cap wcs, 1.32 V, −40 °C | 2035          | 2051           | −16           |                             |
@@ -83,23 +84,27 @@ peak at the comparator input is given for tt, and it is within 40 % of that at t
 
 | peak at tt (mV) | 1.4 | 3.4 | 6.9 | 17  | 69  | 168 | 471 |
 |-----------------|-----|-----|-----|-----|-----|-----|-----|
-| tt (ps)         | 494 | 415 | 359 | 300 | 266 | 278 | 300 |
-| ss_cold (ps)    | 527 | 455 | 411 | 379 | 369 | 374 | 388 |
-| ss_hot (ps)     | 538 | 529 | 484 | 419 | 358 | 359 | 375 |
-| ff_cold (ps)    | 429 | 324 | 266 | 211 | 194 | 214 | 245 |
+| tt (ps)         | 578 | 498 | 444 | 386 | 340 | 330 | 330 |
+| ss_cold (ps)    | 607 | 536 | 492 | 458 | 423 | 410 | 413 |
+| ss_hot (ps)     | 626 | 609 | 563 | 498 | 431 | 415 | 408 |
+| ff_cold (ps)    | 517 | 415 | 358 | 303 | 270 | 265 | 275 |
 
-From the 3.4 mV column to the largest output the spread is 149 ps at tt, 86 ps at ss_cold, 171 ps
-at ss_hot and 130 ps at ff_cold. From the 17 mV column up it is 34, 18, 61 and 51 ps. The cell
-before this change gave 176 ps and 72 ps at tt over the same ranges.
+From the 3.4 mV column to the largest output the spread is 168 ps at tt, 126 ps at ss_cold, 201 ps
+at ss_hot and 150 ps at ff_cold. From the 17 mV column up it is 56, 48, 90 and 38 ps. The cell
+before this change gave 176 ps and 72 ps at tt over the same ranges (hand run of the same deck).
+With 16 MHz couplings ahead of stages 3 and 4 the tt spreads were 149 ps and 34 ps, but the 20 mA
+echo then crossed 400 ps early in the channel at ff_cold.
 
 Recovery comes from `tcomp_echo` at tt on the whole channel. A 10 µA echo 100 ns after a 20 mA echo
 crosses 13 ps later at `tfast` than the same echo alone, and 12 ps earlier at the comparator
-input. The couplings have settled by then (τ near 10 ns). What remains is a slow baseline drift that
-the front end leaves after the 20 mA echo, which each coupling turns into a small offset of its own
-sign. The cell before this change gave −10 ps at `tfast` in a hand run of the same deck.
+input. The 16 MHz couplings have settled by then, and what the 4 MHz couplings still hold is divided
+by the gain of the stages ahead of them. What remains is a slow baseline drift that the front end
+leaves after the 20 mA echo, which each coupling turns into a small offset of its own sign. The
+cell before this change gave −10 ps at `tfast` in a hand run of the same deck. With 2 MHz couplings
+the figure was −26 ps, and with 16 MHz couplings +13 ps.
 
 In the same run the first lobe of the 20 mA echo stays above 2 mV behind the input coupling for
-6.1 ns, and D on its crossing is 1950 ps.
+6.1 ns, and D on its crossing is 1957 ps.
 
 The idle supply current at tt is 3.49 mA, against 3.19 mA for the cell without D and without the
 couplings ahead of stages 3 and 4 (hand run of the `tcomp_offset` circuit, bench bias removed).
