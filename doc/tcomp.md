@@ -7,8 +7,9 @@ echo into the falling edge of `tfast`. Four resistor-load NMOS limiting stages a
 differential-to-CMOS buffer and two inverters. Every stage sits behind its own cap_cmim coupling,
 so the offset of the stage ahead never reaches the next gate. The input and stage 2 couplings have a
 16 MHz corner. Those of stages 3 and 4 sit at 4 MHz, because a 20 mA echo holds the limited stages
-for about 6 ns, and a faster corner lets their output droop so far that the echo crosses early. Stages 3 and 4 return their gates to the mid-point of the outputs ahead through
-20 kΩ taps, which keeps the old common mode without a new reference. What remains is the offset of
+for about 6 ns, and a faster corner lets their output droop so far that the echo crosses early.
+Stages 3 and 4 return their gates to the mid-point of the outputs ahead through 20 kΩ taps, which
+keeps the old common mode without a new reference. What remains is the offset of
 stage 4 and the buffer, divided by the gain of three stages.
 
 `tfast` is then delayed by D to give `tcmp`. Each edge of `tfast` starts its own ramp (A for the
@@ -41,12 +42,13 @@ window.
 
 D must exceed the second-lobe arming decision of an echo at the threshold (about 1.6 ns) and stay
 below the first-lobe high time of a 20 mA echo (about 2.4 ns) at every corner and crossed corner.
+The aim is 1.9 ns to 2.2 ns, which the ± 21 % spread of R·C over the kit corners does not allow.
 
 ## 4 Results
 
 All figures are from the schematic. Offset and D under mismatch come from `tcomp_offset` with
-seeds 1 to 10 at each corner. The input-referred offset is the spread of the crossing time of a 16 mV damped sine (15.9 mV/ns at the
-first crossing) times that slope.
+seeds 1 to 10 at each corner. The input-referred offset is the spread of the crossing time of a
+16 mV damped sine (15.9 mV/ns at the first crossing) times that slope.
 
 The offset and the crossing-time spread at each corner are listed below.
 
