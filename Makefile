@@ -10,7 +10,7 @@ CORNERS     := tt ss_cold ss_hot ff_cold
 
 export PDK := ihp-sg13g2
 
-.PHONY: all rtl tables typical corners layout model datasheet test unit signoff clean
+.PHONY: all rtl tables typical corners walk-mismatch crossed layout model datasheet test unit signoff clean
 
 all: rtl
 
@@ -63,6 +63,32 @@ model datasheet:
 
 # The channel benches take the extracted biquad once signoff/bazxing.toml gives
 # it a layout key, and the schematic until then.
+# Walk with ten mismatch seeds at every corner, about 5,000 CPU seconds, so it
+# runs outside CI and its record is doc/walk_mismatch.md.
+walk-mismatch: rtl build/extracted/biquad_merged.spice
+	@mkdir -p build/walk_mismatch
+	for corner in $(CORNERS); do \
+	    signoff sim signoff/bazxing.toml walk --corner $$corner --samples 10 \
+	        --out build/walk_mismatch/$$corner > build/walk_mismatch/$$corner.log 2>&1; \
+	    echo "signoff sim walk at $$corner --samples 10: exit $$?"; \
+	done
+	$(PYTHON) -m meas.report mismatch $(foreach c,$(CORNERS),build/walk_mismatch/$(c)) > doc/walk_mismatch.md
+	@cat doc/walk_mismatch.md
+
+# Crossed corners, outside CI, recorded in doc/crossed_corners.md
+CROSSED       := ff_hot_low ss_passive_fast ff_passive_slow
+CROSSED_BENCH := function frontend ac stab startup arming walk
+
+crossed: rtl build/extracted/biquad_merged.spice
+	@mkdir -p build/crossed
+	for corner in $(CROSSED); do \
+	    for bench in $(CROSSED_BENCH); do \
+	        signoff sim benches/crossed.toml $$bench --corner $$corner --samples 0 \
+	            --out build/crossed/$$bench.$$corner > build/crossed/$$bench.$$corner.log 2>&1; \
+	        echo "signoff sim $$bench at $$corner: exit $$?"; \
+	    done; \
+	done
+
 layout: rtl build/biquad.gds build/extracted/biquad_merged.spice
 	signoff run signoff/biquad.toml
 	signoff run signoff/bazxing.toml

@@ -7,16 +7,16 @@
 .include channel.spice
 .param vdd=1.2
 
-* Echo peak at 10 ns; iac carries only the small-signal analyses
+* Echo peak at 8 ns; iac carries only the small-signal analyses
 .param amp=20m
 .param sigma=1.0617n
 .param noise=0
-bapd     0      in     i = amp*exp(-0.5*((time-10n)/sigma)^2)
+bapd     0      in     i = amp*exp(-0.5*((time-8n)/sigma)^2)
 iac      0      in     dc 0 ac 1
 
-* White input noise, held for 25 ps.
+* White input noise, held for 50 ps, flat well past the chain bandwidth.
 * Its level is set below so that the rms at the comparator input equals .noise.
-inoise   0      in     dc 0 trrandom(2 25p 0 {noise} 0)
+inoise   0      in     dc 0 trrandom(2 50p 0 {noise} 0)
 
 vdd      vdd    0      {vdd}
 xsource  ibias  vdd    bias_source
@@ -43,7 +43,7 @@ setplot noise2
 let out_rms = onoise_total
 setplot const
 let density = noise2.out_rms / sqrt(ac1.zt_square)
-let level = density / sqrt(2 * 25p)
+let level = density / sqrt(2 * 50p)
 let double = 2 * 5.5 * noise2.out_rms / ac1.zt_peak
 echo "noise_density $&density"
 echo "noise_out_rms $&noise2.out_rms"
@@ -65,14 +65,14 @@ foreach size 0 1
   alterparam amp = $&amp
   alterparam noise = 0
   reset
-  tran 10p 22n
+  tran 20p 18n
   wrdata noise_edges_{$size}_ref.txt v(tout) v(xdut.pa_p) v(xdut.pa_n)
   foreach seed 1 2 3 4 5 6 7 8 9 10
     setseed $seed
     setplot const
     alterparam noise = $&level
     reset
-    tran 10p 22n
+    tran 20p 18n
     wrdata noise_edges_{$size}_{$seed}.txt v(tout) v(xdut.pa_p) v(xdut.pa_n)
   end
 end
