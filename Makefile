@@ -81,13 +81,9 @@ CROSSED_BENCH := function frontend ac stab startup arming walk
 
 crossed: rtl build/extracted/biquad_merged.spice
 	@mkdir -p build/crossed
-	for corner in $(CROSSED); do \
-	    for bench in $(CROSSED_BENCH); do \
-	        signoff sim benches/crossed.toml $$bench --corner $$corner --samples 0 \
-	            --out build/crossed/$$bench.$$corner > build/crossed/$$bench.$$corner.log 2>&1; \
-	        echo "signoff sim $$bench at $$corner: exit $$?"; \
-	    done; \
-	done
+	for corner in $(CROSSED); do for bench in $(CROSSED_BENCH); do echo "$$bench $$corner"; done; done | \
+	    xargs -P 6 -n 2 sh -c 'signoff sim benches/crossed.toml $$0 --corner $$1 --samples 0 \
+	        --out build/crossed/$$0.$$1 > build/crossed/$$0.$$1.log 2>&1; echo "signoff sim $$0 at $$1: exit $$?"'
 
 layout: rtl build/biquad.gds build/extracted/biquad_merged.spice
 	signoff run signoff/biquad.toml

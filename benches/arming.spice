@@ -51,18 +51,18 @@ let opens = reference - 1n
 let closes = reference + 1n
 echo "arming_reference $&reference"
 
-* Bisection on a correctly timed tout edge, 8 runs
+* Bisection on a correctly timed tout edge, six runs to 3 % over 100 nA to 3 uA
 * The bounds live in the const plot, so that every new run still sees them.
-let low = 20n
-let high = 2u
+let low = 100n
+let high = 3u
 let middle = 0
 let step = 0
-while const.step < 8
+while const.step < 6
   let const.middle = sqrt(const.low * const.high)
   setplot const
   alterparam amp = $&middle
   reset
-  tran 20p 14n
+  tran 20p $&const.closes
   meas tran early max v(tout) from=4n to=$&const.opens
   meas tran timed max v(tout) from=$&const.opens to=$&const.closes
   if timed > const.supply / 2

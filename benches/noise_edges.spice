@@ -10,13 +10,33 @@
 * Echo peak at 8 ns; iac carries only the small-signal analyses
 .param amp=20m
 .param sigma=1.0617n
-.param noise=0
 bapd     0      in     i = amp*exp(-0.5*((time-8n)/sigma)^2)
 iac      0      in     dc 0 ac 1
 
 * White input noise, held for 50 ps, flat well past the chain bandwidth.
 * Its level is set below so that the rms at the comparator input equals .noise.
-inoise   0      in     dc 0 trrandom(2 50p 0 {noise} 0)
+* Each run switches on one of ten sources, whose draws differ, because a deck
+* may not reseed its own random numbers.
+.param noise1=0
+inoise1   0      in     dc 0 trrandom(2 50p 0 {noise1} 0)
+.param noise2=0
+inoise2   0      in     dc 0 trrandom(2 50p 0 {noise2} 0)
+.param noise3=0
+inoise3   0      in     dc 0 trrandom(2 50p 0 {noise3} 0)
+.param noise4=0
+inoise4   0      in     dc 0 trrandom(2 50p 0 {noise4} 0)
+.param noise5=0
+inoise5   0      in     dc 0 trrandom(2 50p 0 {noise5} 0)
+.param noise6=0
+inoise6   0      in     dc 0 trrandom(2 50p 0 {noise6} 0)
+.param noise7=0
+inoise7   0      in     dc 0 trrandom(2 50p 0 {noise7} 0)
+.param noise8=0
+inoise8   0      in     dc 0 trrandom(2 50p 0 {noise8} 0)
+.param noise9=0
+inoise9   0      in     dc 0 trrandom(2 50p 0 {noise9} 0)
+.param noise10=0
+inoise10  0      in     dc 0 trrandom(2 50p 0 {noise10} 0)
 
 vdd      vdd    0      {vdd}
 xsource  ibias  vdd    bias_source
@@ -63,14 +83,21 @@ foreach size 0 1
   setplot const
   let amp = sizes[$size]
   alterparam amp = $&amp
-  alterparam noise = 0
+  foreach source 1 2 3 4 5 6 7 8 9 10
+    alterparam noise$source = 0
+  end
   reset
   tran 20p 18n
   wrdata noise_edges_{$size}_ref.txt v(tout) v(xdut.pa_p) v(xdut.pa_n)
   foreach seed 1 2 3 4 5 6 7 8 9 10
-    setseed $seed
     setplot const
-    alterparam noise = $&level
+    foreach source 1 2 3 4 5 6 7 8 9 10
+      if $source = $seed
+        alterparam noise$source = $&level
+      else
+        alterparam noise$source = 0
+      end
+    end
     reset
     tran 20p 18n
     wrdata noise_edges_{$size}_{$seed}.txt v(tout) v(xdut.pa_p) v(xdut.pa_n)

@@ -97,8 +97,8 @@ xm5c  bd   bd   vdd  vdd sg13_lv_pmos w=20u l=0.13u ng=4    $ short L for a smal
 xm5d  bo   bd   vdd  vdd sg13_lv_pmos w=20u l=0.13u ng=4
 
 * output inverters
-xm6n  bi   bo   vss  vss sg13_lv_nmos w=1u  l=0.13u ng=1    $ threshold above the resting bo level
-xm6p  bi   bo   vdd  vdd sg13_lv_pmos w=6u  l=0.13u ng=1    $ at the resting level the operating point took 15 s to solve
+xm6n  bi   bo   vss  vss sg13_lv_nmos w=1u  l=0.13u ng=1    $ threshold near the resting bo level
+xm6p  bi   bo   vdd  vdd sg13_lv_pmos w=3u  l=0.13u ng=1
 xm7n  tfast bi  vss  vss sg13_lv_nmos w=2u  l=0.13u ng=1    $ drives the delay logic
 xm7p  tfast bi  vdd  vdd sg13_lv_pmos w=4u  l=0.13u ng=1
 

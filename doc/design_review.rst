@@ -115,3 +115,99 @@ not simulations. Figures in the last column are from the schematic and name thei
        is bisected on a correctly timed ``tout`` edge
      - ``arming`` prints ``late_edges`` for echoes of 1.05, 1.4 and 2 times the threshold, held by
        the project's row ``late_edges``
+
+2 Review of the first cut and of the revised plan
+=================================================
+
+The first transistor cut and then the revised plan were reviewed as in section 1 (R13 to R25). The
+covers below name the run that holds each finding. Figures come from one whole ``signoff run
+signoff/bazxing.toml`` on the schematic with the extracted biquad (fingers merged, design failure
+note 42) at the four locked corners, listed tt, ss_cold, ss_hot, ff_cold, unless another run is
+named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R13
+     - Arming threshold moves with the corner, and its seeds were drawn at tt only
+     - high
+     - Seeds at every corner in the lock, arming gain on a bias whose gm tracks the load resistors
+     - ``arming`` with ten seeds at every corner. Not met: seeds span ARM_SPAN, so the row stays in
+       signoff/pending (design failure note 44, doc/arming_attempts.md)
+   * - R14
+     - Arming trip comparable to the pair's offset
+     - high
+     - Unequal pair of 40 um and 80 um with diode loads, no positive feedback, a trip near
+       n U_T ln 2 (about 25 mV at tt) against about 1.5 mV of offset sigma
+     - ``arming`` seeds: the spread at one corner is at most ARM_SEED_SPREAD of the nominal, far
+       less than the spread between corners
+   * - R15
+     - Timing comparator offset of 1.65 mV sigma breaks walk under mismatch
+     - high
+     - Couplings ahead of stages 2, 3 and 4
+     - ``tcomp_offset`` block bench, seeds 1 to 10: 0.18, 0.13, 0.20 and 0.18 mV sigma
+       (doc/tcomp.md). The walk with ten seeds is ``make walk-mismatch`` (doc/walk_mismatch.md),
+       not a CI row, for its CPU time
+   * - R16
+     - False arming bound, first lobe at 0.25 sigma per unit of threshold
+     - high
+     - Arming on the second lobe through a 120 MHz coupling and a 150 MHz low-pass, tout delayed by D
+     - doc/arming_filter (study on ``precision`` runs) and ``arming_late``, which prints the Rice
+       estimate and the ideal-filter bound at every corner. The project's row ``false_arming``
+       FALSE_ARM
+   * - R17
+     - Walk rests on a cancellation in the post-amplifier
+     - high
+     - Not fixed at ``in``. The front end still makes 20 mA late (``frontend``)
+     - ``walk``: WALK_FIG. Missed at tt and ss_hot, listed in signoff/pending
+   * - R18
+     - Transimpedance spread of 2.6 to 1
+     - medium
+     - gm-tracking bias for the post-amplifier and the arming gain stages
+     - ``ac``: ZT_FIG. The spread is now 1.7 to 1, against ± 15 % planned, because the biquad
+       stays on a fixed current (doc/bias.md)
+   * - R19
+     - Window of the delay D
+     - medium
+     - D from a ramp of rppd and cap_cmim, about 2.5 ns at tt
+     - ``function``, ``late_edges`` and ``noise_edges`` at every corner judge edges against the
+       corner's own crossing plus D: FUNC_FIG
+   * - R20
+     - Results tables that hide corners
+     - medium
+     - Every row at every corner, nominal and over its seeds
+     - README section 1 and signoff/pending
+   * - R21
+     - No MOS delay fits the window of D
+     - high
+     - D is a ramp time set by rppd times cap_cmim, the MOS share moves it by +4 % and -5 %
+     - ``tcomp_offset`` at every corner and the three crossed corners (doc/tcomp.md, the cell
+       before D was lengthened), and ``noise_edges``: NOISE_EDGES
+   * - R22
+     - A trip that rises with temperature fails unless the chain gain is flat
+     - high
+     - Partly. The post-amplifier and the arming gain follow gm R, the biquad does not
+     - ``ac`` and ``arming``. The noise at the comparator input moves only 1.42 to 1.72 mV over
+       the corners, so the trip that goes with temperature does not follow it (note 44)
+   * - R23
+     - The late-edge window flags correct edges once D is added
+     - high
+     - Edges judged against a reference edge of the same corner (a 2 uA echo in ``arming`` and
+       ``arming_late``, the delayed comparator edge in ``function`` and ``echo``)
+     - ``function`` (0 edge errors at every corner) and ``late_edges``
+   * - R24
+     - Four walk levels miss the extremes
+     - medium
+     - The walk deck keeps all nine levels, shortened to 14 ns a level
+     - ``walk`` nominal in CI, ``make walk-mismatch`` with ten seeds at every corner
+   * - R25
+     - The walk budget did not add up
+     - medium
+     - Comparator offset within 0.25 mV sigma at every corner
+     - ``tcomp_offset`` as in R15, and doc/walk_mismatch.md

@@ -16,6 +16,7 @@ import re
 import sys
 from pathlib import Path
 
+FLOAT = re.compile(r"^(Rfloat\S*\s+\S+\s+0)\s+1e15$")
 MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$")
 SUMMED = ("w", "ad", "as", "pd", "ps")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
@@ -31,6 +32,10 @@ def number(text):
 def merge(lines):
     groups, order, kept = {}, [], []
     for line in lines:
+        floating = FLOAT.match(line)
+        if floating:
+            kept.append(f"{floating[1]} 1e9")
+            continue
         found = MOS.match(line)
         if not found:
             kept.append(line)

@@ -210,3 +210,105 @@ Note that the last 5 percent of transimpedance is lost ahead of the integrators.
 integrator capacitors cannot take it back without moving Q. The same gate wiring moves the input
 coupling corner from 19.4 MHz to 18.6 MHz. xrgp and xrgn were kept, because the arming path now
 clears the tail of a 20 mA echo with its own 120 MHz coupling.
+
+## 30 Inverter-RC delay followed the MOS speed
+
+A chain of six inverters with rppd and cap_cmim sections moved D by +46 % at ss and -23 % at ff
+with typical passives (timing comparator study, schematic), because the inverters' own resistance
+and gate capacitance were a quarter to a half of each section. D is now the ramp time of a cap_cmim
+discharged by a sink whose current also sets the trip level across an rppd, so the current cancels
+and D goes with R times C. The MOS share now moves D by +4 % and -5 % (`tcomp_offset`).
+
+## 31 First ramp comparator decided too slowly
+
+A mirror-load comparator on a 0.53 V ramp gave D of 3.1 ns, 0.85 ns of it from the MOS devices,
+and its tail went into triode at the trip. A 0.35 V ramp, a resistor-load preamplifier ahead of a
+rail-to-rail mirror stage, and a ramp started directly from `tfast` fixed it.
+
+## 32 One coupling ahead of stage 3 left 0.27 mV of offset
+
+The timing comparator still had 0.265 mV sigma at its input at tt (`tcomp_offset`, seeds 1 to 10),
+because stage 3's own offset came through divided only by the gain of stages 1 and 2. A second
+coupling ahead of stage 4 gives 0.18 mV at tt and at most 0.20 mV at ss_hot.
+
+## 33 Couplings of 16 MHz inside the comparator broke walk at ff_cold
+
+A 20 mA echo holds the limiting stages for about 6 ns, and a 16 MHz coupling ahead of stages 3 and
+4 drooped far enough for the echo to cross 400 ps early, which gave 399 ps of walk at ff_cold
+(`walk`, schematic). At 4 MHz the walk there is 231 ps. 2 MHz gave 198 ps, but the second echo then
+moved by 26 ps and the `function` run stopped on a too small time step at the rearm release.
+
+## 34 Block benches ran at a fixed supply and temperature
+
+`tcomp_pulse` set its own `.temp 27` and a fixed 1.2 V supply, so signoff refused it at the other
+corners. The block benches now take `{vdd}` and leave the temperature to the corner.
+
+## 35 Post-amplifier tails without headroom at ss_hot
+
+At a fixed 100 uA the follower tails had about 20 mV and the first tail 49 mV of V_DS - V_DSAT at
+ss_hot, and on the gm-tracking current these fell to about 10 mV and 40 mV. The first pair now sets
+its own input common mode from a replica on an rppd, the second pair is 15 um wide and the followers
+are 100 um at 0.8 mA, which gives 80, 69 and 62 mV (`.op` of the channel, schematic).
+
+## 36 Wider post-amplifier pairs made the walk worse
+
+Pairs of 96 um and 30 um cured the headroom but gave 293 ps of walk at tt against 271 ps, because
+wider pairs limit earlier and the 20 mA echo then crosses later. The pairs stay narrow.
+
+## 37 TIA load reference on the gm-tracking bias broke the walk at ss_cold
+
+The TIA load current fell from 1.21 mA to 0.75 mA at ss_cold, the 20 mA echo crossed 38 ps later
+and the walk there rose from 226 ps to 258 ps, while the gain spread did not change because the TIA
+gain is set by its feedback resistor. The TIA load reference stays on `vbn`.
+
+## 38 gm-tracking start-up pull-down too weak at ss_cold
+
+Gated by the core gate, the start-up pull-down left its node at 0.665 V at ss_cold, where the kick
+device could conduct in normal operation. Gated from `vbg` with 4 um it holds the node at 6 mV or
+less at every corner (`bias_startup`).
+
+## 39 Arming pair in triode at its first bias
+
+The unequal pair took its gates from the mid-point of the gain stage outputs, 0.94 V at tt, which
+left the wider device 97 mV of V_DS (`.op` of the channel) and its gain near one, so a 56 mV lobe
+did not trip it. The gates now return to `vcm`, 0.67 V, which leaves about 0.33 V.
+
+## 40 Mirror output of the arming pair too slow to decide in the lobe
+
+With 10 to 20 uA per side, the mirrors that turned the pair currents into one node slewed that
+node by a few tenths of a volt per nanosecond near the trip, and the arming decision came after the
+delayed comparator edge. A 100 uA five-transistor stage on the diode voltages replaced them.
+
+## 41 Third arming gain stage wired with the wrong sign
+
+The third pair was wired with its drains crossed against the first two, so the second lobe arrived
+at the threshold pair with the polarity of the first. The drains now follow the first two stages.
+
+## 42 Extracted biquad five times slower to simulate
+
+Magic writes every finger as its own transistor, so the extracted biquad carried 602 PSP instances
+against 33 in the schematic, and an 18 ns channel run took 113 s against 24 s. `layout/merge.py`
+joins fingers with the same terminals, model and length into one instance with ng set, which
+takes the run to 36 s. Note that the two netlists do not simulate alike. The merged biquad has 8 %
+more gain at 200 MHz and 15 % more at 300 MHz than the one with one instance a finger (hand runs of
+both netlists), so the extracted figures here are those of the merged netlist.
+
+## 43 Start-up run stopped on floating metal of the drawn biquad
+
+With the extracted biquad, `startup` stopped with a too small time step at tt and ff_cold near the
+end of the supply ramp (`signoff run`, extracted biquad), with ngspice pointing at the ESD diodes on
+`in`. The extraction holds twelve floating metal pieces of a few fF each, tied to ground only
+through 1e15 ohm. `layout/merge.py` now ties them through 1 Gohm, and the run passes at every corner.
+A wider PMOS in the comparator's first output inverter, tried to shorten the operating point at tt
+from 17 s, moved the same failure between corners and was taken out.
+
+## 44 Arming threshold moved by two to one over the corners
+
+With the second-lobe path on the gm-tracking bias, the nominal threshold was 6.1 times the noise at
+tt, 3.6 at ff_cold, 8.3 at ss_cold and 10.5 at ss_hot (`arming`, extracted biquad at tt and
+ff_cold, schematic at ss_cold and ss_hot). Block runs of the arming path driven with the echo
+shape show why. Its gain at 250 MHz runs from 5.5 (ss_cold) to 9.2 (ff_cold), because the
+150 MHz low-pass follows the passive corner, and the trip of the unequal pair goes with absolute
+temperature as planned (0.74 to 1.31 of tt). The noise at the comparator input, however, moves only
+from 1.42 mV to 1.72 mV over the corners, because the chain gain is not flat, so a trip that goes
+with temperature does not follow it. Not fixed. See doc/arming_attempts.md.
