@@ -7,36 +7,36 @@
 .include channel.spice
 .param vdd=1.2
 
-* Echo peak at 8 ns; iac carries only the small-signal analyses
+* Echo peak at 6 ns; iac carries only the small-signal analyses
 .param amp=20m
 .param sigma=1.0617n
-bapd     0      in     i = amp*exp(-0.5*((time-8n)/sigma)^2)
+bapd     0      in     i = amp*exp(-0.5*((time-6n)/sigma)^2)
 iac      0      in     dc 0 ac 1
 
-* White input noise, held for 50 ps, flat well past the chain bandwidth.
+* White input noise, held for 100 ps, flat well past the chain bandwidth.
 * Its level is set below so that the rms at the comparator input equals .noise.
 * Each run switches on one of ten sources, whose draws differ, because a deck
 * may not reseed its own random numbers.
 .param noise1=0
-inoise1   0      in     dc 0 trrandom(2 50p 0 {noise1} 0)
+inoise1   0      in     dc 0 trrandom(2 100p 0 {noise1} 0)
 .param noise2=0
-inoise2   0      in     dc 0 trrandom(2 50p 0 {noise2} 0)
+inoise2   0      in     dc 0 trrandom(2 100p 0 {noise2} 0)
 .param noise3=0
-inoise3   0      in     dc 0 trrandom(2 50p 0 {noise3} 0)
+inoise3   0      in     dc 0 trrandom(2 100p 0 {noise3} 0)
 .param noise4=0
-inoise4   0      in     dc 0 trrandom(2 50p 0 {noise4} 0)
+inoise4   0      in     dc 0 trrandom(2 100p 0 {noise4} 0)
 .param noise5=0
-inoise5   0      in     dc 0 trrandom(2 50p 0 {noise5} 0)
+inoise5   0      in     dc 0 trrandom(2 100p 0 {noise5} 0)
 .param noise6=0
-inoise6   0      in     dc 0 trrandom(2 50p 0 {noise6} 0)
+inoise6   0      in     dc 0 trrandom(2 100p 0 {noise6} 0)
 .param noise7=0
-inoise7   0      in     dc 0 trrandom(2 50p 0 {noise7} 0)
+inoise7   0      in     dc 0 trrandom(2 100p 0 {noise7} 0)
 .param noise8=0
-inoise8   0      in     dc 0 trrandom(2 50p 0 {noise8} 0)
+inoise8   0      in     dc 0 trrandom(2 100p 0 {noise8} 0)
 .param noise9=0
-inoise9   0      in     dc 0 trrandom(2 50p 0 {noise9} 0)
+inoise9   0      in     dc 0 trrandom(2 100p 0 {noise9} 0)
 .param noise10=0
-inoise10  0      in     dc 0 trrandom(2 50p 0 {noise10} 0)
+inoise10  0      in     dc 0 trrandom(2 100p 0 {noise10} 0)
 
 vdd      vdd    0      {vdd}
 xsource  ibias  vdd    bias_source
@@ -63,7 +63,7 @@ setplot noise2
 let out_rms = onoise_total
 setplot const
 let density = noise2.out_rms / sqrt(ac1.zt_square)
-let level = density / sqrt(2 * 50p)
+let level = density / sqrt(2 * 100p)
 let double = 2 * 5.5 * noise2.out_rms / ac1.zt_peak
 echo "noise_density $&density"
 echo "noise_out_rms $&noise2.out_rms"
@@ -87,7 +87,7 @@ foreach size 0 1
     alterparam noise$source = 0
   end
   reset
-  tran 20p 18n
+  tran 20p 15n
   wrdata noise_edges_{$size}_ref.txt v(tout) v(xdut.pa_p) v(xdut.pa_n)
   foreach seed 1 2 3 4 5 6 7 8 9 10
     setplot const
@@ -99,7 +99,7 @@ foreach size 0 1
       end
     end
     reset
-    tran 20p 18n
+    tran 20p 15n
     wrdata noise_edges_{$size}_{$seed}.txt v(tout) v(xdut.pa_p) v(xdut.pa_n)
   end
 end

@@ -334,7 +334,7 @@ def arming_late():
 # --------------------------------------------------------------------------
 
 NOISE_SEEDS = 10
-NOISE_PEAK = 8e-9
+NOISE_PEAK = 6e-9
 
 
 def noise_edges():
@@ -347,11 +347,11 @@ def noise_edges():
     early, late, missing, measured = 0, 0, 0, []
     for size, label in ((0, "large"), (1, "double")):
         names = ["tout", "pa_p", "pa_n"]
-        reference = waveform.read_wrdata(folder() / f"noise_edges_{size}_ref.txt", names, stop=18e-9)
+        reference = waveform.read_wrdata(folder() / f"noise_edges_{size}_ref.txt", names, stop=15e-9)
         expected = waveform.first_crossing(reference["time"], reference["tout"], vdd / 2, "rise", after=4e-9)
         show(f"reference_{label}_ns", (expected - NOISE_PEAK) * 1e9)
         for seed in range(1, NOISE_SEEDS + 1):
-            data = waveform.read_wrdata(folder() / f"noise_edges_{size}_{seed}.txt", names, stop=18e-9)
+            data = waveform.read_wrdata(folder() / f"noise_edges_{size}_{seed}.txt", names, stop=15e-9)
             rises = [moment for moment in waveform.edges(data["time"], data["tout"], vdd / 2, "rise") if moment > 4e-9]
             if not rises:
                 missing += 1
@@ -359,7 +359,7 @@ def noise_edges():
                 early += 1
             elif rises[0] > expected + LATE_SLACK:
                 late += 1
-            quiet = (data["time"] > 2e-9) & (data["time"] < 5e-9)
+            quiet = (data["time"] > 1e-9) & (data["time"] < 3.5e-9)
             swing = (data["pa_p"] - data["pa_n"])[quiet]
             measured.append(float(np.std(swing)))
     show("noise_target_mv", target * 1e3)
