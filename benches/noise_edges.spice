@@ -13,30 +13,30 @@
 bapd     0      in     i = amp*exp(-0.5*((time-6n)/sigma)^2)
 iac      0      in     dc 0 ac 1
 
-* White input noise, held for 100 ps, flat well past the chain bandwidth.
+* White input noise, held for 200 ps, flat to well past the chain bandwidth.
 * Its level is set below so that the rms at the comparator input equals .noise.
 * Each run switches on one of ten sources, whose draws differ, because a deck
 * may not reseed its own random numbers.
 .param noise1=0
-inoise1   0      in     dc 0 trrandom(2 100p 0 {noise1} 0)
+inoise1   0      in     dc 0 trrandom(2 200p 0 {noise1} 0)
 .param noise2=0
-inoise2   0      in     dc 0 trrandom(2 100p 0 {noise2} 0)
+inoise2   0      in     dc 0 trrandom(2 200p 0 {noise2} 0)
 .param noise3=0
-inoise3   0      in     dc 0 trrandom(2 100p 0 {noise3} 0)
+inoise3   0      in     dc 0 trrandom(2 200p 0 {noise3} 0)
 .param noise4=0
-inoise4   0      in     dc 0 trrandom(2 100p 0 {noise4} 0)
+inoise4   0      in     dc 0 trrandom(2 200p 0 {noise4} 0)
 .param noise5=0
-inoise5   0      in     dc 0 trrandom(2 100p 0 {noise5} 0)
+inoise5   0      in     dc 0 trrandom(2 200p 0 {noise5} 0)
 .param noise6=0
-inoise6   0      in     dc 0 trrandom(2 100p 0 {noise6} 0)
+inoise6   0      in     dc 0 trrandom(2 200p 0 {noise6} 0)
 .param noise7=0
-inoise7   0      in     dc 0 trrandom(2 100p 0 {noise7} 0)
+inoise7   0      in     dc 0 trrandom(2 200p 0 {noise7} 0)
 .param noise8=0
-inoise8   0      in     dc 0 trrandom(2 100p 0 {noise8} 0)
+inoise8   0      in     dc 0 trrandom(2 200p 0 {noise8} 0)
 .param noise9=0
-inoise9   0      in     dc 0 trrandom(2 100p 0 {noise9} 0)
+inoise9   0      in     dc 0 trrandom(2 200p 0 {noise9} 0)
 .param noise10=0
-inoise10  0      in     dc 0 trrandom(2 100p 0 {noise10} 0)
+inoise10  0      in     dc 0 trrandom(2 200p 0 {noise10} 0)
 
 vdd      vdd    0      {vdd}
 xsource  ibias  vdd    bias_source
@@ -63,7 +63,7 @@ setplot noise2
 let out_rms = onoise_total
 setplot const
 let density = noise2.out_rms / sqrt(ac1.zt_square)
-let level = density / sqrt(2 * 100p)
+let level = density / sqrt(2 * 200p)
 let double = 2 * 5.5 * noise2.out_rms / ac1.zt_peak
 echo "noise_density $&density"
 echo "noise_out_rms $&noise2.out_rms"

@@ -121,9 +121,9 @@ not simulations. Figures in the last column are from the schematic and name thei
 
 The first transistor cut and then the revised plan were reviewed as in section 1 (R13 to R25). The
 covers below name the run that holds each finding. Figures come from one whole ``signoff run
-signoff/bazxing.toml`` on the schematic with the extracted biquad (fingers merged, design failure
-note 42) at the four locked corners, listed tt, ss_cold, ss_hot, ff_cold, unless another run is
-named.
+signoff/bazxing.toml`` of this cut on the schematic with the extracted biquad (fingers merged,
+design failure note 42) at the four locked corners, listed tt, ss_cold, ss_hot, ff_cold, unless
+another run is named. README section 1 names the run.
 
 .. list-table::
    :header-rows: 1
@@ -138,14 +138,14 @@ named.
      - Arming threshold moves with the corner, and its seeds were drawn at tt only
      - high
      - Seeds at every corner in the lock, arming gain on a bias whose gm tracks the load resistors
-     - ``arming`` with ten seeds at every corner. Not met: seeds span ARM_SPAN, so the row stays in
+     - ``arming`` with ten seeds at every corner. Not met: seeds span 5.01 to 6.80 times the noise at tt, 6.79 to 9.24 at ss_cold, 9.00 to 11.33 at ss_hot and 2.72 to 4.12 at ff_cold, so the row stays in
        signoff/pending (design failure note 44, doc/arming_attempts.md)
    * - R14
      - Arming trip comparable to the pair's offset
      - high
      - Unequal pair of 40 um and 80 um with diode loads, no positive feedback, a trip near
        n U_T ln 2 (about 25 mV at tt) against about 1.5 mV of offset sigma
-     - ``arming`` seeds: the spread at one corner is at most ARM_SEED_SPREAD of the nominal, far
+     - ``arming`` seeds: the spread at one corner is at most about 15 % of the nominal, far
        less than the spread between corners
    * - R15
      - Timing comparator offset of 1.65 mV sigma breaks walk under mismatch
@@ -160,24 +160,24 @@ named.
      - Arming on the second lobe through a 120 MHz coupling and a 150 MHz low-pass, tout delayed by D
      - doc/arming_filter (study on ``precision`` runs) and ``arming_late``, which prints the Rice
        estimate and the ideal-filter bound at every corner. The project's row ``false_arming``
-       FALSE_ARM
+       is met at ss_cold (0.04 per us) and ss_hot, and missed at tt (1.4 per us) and ff_cold (50 per us), where the ideal filter would give 150 per us at the same threshold
    * - R17
      - Walk rests on a cancellation in the post-amplifier
      - high
      - Not fixed at ``in``. The front end still makes 20 mA late (``frontend``)
-     - ``walk``: WALK_FIG. Missed at tt and ss_hot, listed in signoff/pending
+     - ``walk``: 256, 248, 263 and 233 ps. Missed at tt and ss_hot, listed in signoff/pending
    * - R18
      - Transimpedance spread of 2.6 to 1
      - medium
      - gm-tracking bias for the post-amplifier and the arming gain stages
-     - ``ac``: ZT_FIG. The spread is now 1.7 to 1, against ± 15 % planned, because the biquad
+     - ``ac``: 19.96, 20.13, 14.37 and 24.74 kohm peak transimpedance. The spread is now 1.7 to 1, against ± 15 % planned, because the biquad
        stays on a fixed current (doc/bias.md)
    * - R19
      - Window of the delay D
      - medium
      - D from a ramp of rppd and cap_cmim, about 2.5 ns at tt
      - ``function``, ``late_edges`` and ``noise_edges`` at every corner judge edges against the
-       corner's own crossing plus D: FUNC_FIG
+       corner's own crossing plus D: ``function`` gives 0 edge errors and ``late_edges`` 0 at every corner
    * - R20
      - Results tables that hide corners
      - medium
@@ -188,7 +188,7 @@ named.
      - high
      - D is a ramp time set by rppd times cap_cmim, the MOS share moves it by +4 % and -5 %
      - ``tcomp_offset`` at every corner and the three crossed corners (doc/tcomp.md, the cell
-       before D was lengthened), and ``noise_edges``: NOISE_EDGES
+       before D was lengthened), and ``noise_edges``: no early edge at tt in a run of the bench alone (``signoff sim``, ten sources each for 20 mA and twice the nominal threshold); the whole run at every corner is that of CI
    * - R22
      - A trip that rises with temperature fails unless the chain gain is flat
      - high

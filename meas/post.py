@@ -359,9 +359,10 @@ def noise_edges():
                 early += 1
             elif rises[0] > expected + LATE_SLACK:
                 late += 1
-            quiet = (data["time"] > 1e-9) & (data["time"] < 3.5e-9)
-            swing = (data["pa_p"] - data["pa_n"])[quiet]
-            measured.append(float(np.std(swing)))
+            if label == "double":
+                quiet = (data["time"] > 1e-9) & (data["time"] < 3e-9)
+                swing = (data["pa_p"] - data["pa_n"])[quiet]
+                measured.append(float(np.std(swing)))
     show("noise_target_mv", target * 1e3)
     show("noise_transient_mv", float(np.sqrt(np.mean(np.square(measured)))) * 1e3)
     show("early_edges", early)

@@ -38,7 +38,7 @@ The whole run with attempt 5, the extracted biquad and D of about 2.5 ns gives t
 
 | corner | seeds, least to most | input noise (nA) |
 |---|---|---|
-| tt | TT_SEEDS | 85.6 |
+| tt | 5.01 to 6.80 | 85.6 |
 | ss_cold | 6.79 to 9.24 | 72.7 |
 | ss_hot | 8.99 to 11.18 | 109.2 |
 | ff_cold | 2.72 to 4.12 | 71.4 |

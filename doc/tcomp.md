@@ -34,8 +34,12 @@ The cell has the following ports.
 
 ## 3 Delay D
 
-D is the ramp time of about 1.05 ns (xdr times xca or xcb, including 22 fF of device capacitance)
-plus about 0.9 ns from the ramp start, the switch kick, the comparator and the latch. The MOS part
+D is the ramp time (xdr times xca or xcb, including 22 fF of device capacitance) plus about 0.9 ns
+from the ramp start, the switch kick, the comparator and the latch. The cell was characterised
+below with xca and xcb at 7.2 um, a ramp of about 1.05 ns and D near 2.0 ns at tt. In the channel
+they are 9.2 um, a ramp of about 1.55 ns and D near 2.5 ns at tt, because the arming decision on a
+threshold echo came too close to the delayed edge (doc/arming_attempts.md, attempts 4 and 5). The
+tables of D below were not rerun at that size. The MOS part
 moves D by 4 % to 5 % over the process corners, and the rppd and cap_cmim corners (each ± 10 %)
 move it by ± 10 %. The falling edge is the timing edge, and the rising edge opens the arming
 window.

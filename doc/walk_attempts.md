@@ -54,3 +54,22 @@ The row is met at ss_cold and ff_cold and missed by 28 ps at tt and 18 ps at ss_
 not by enough. First-order couplings are safe over the passive corners. Steeper high-pass
 shaping reaches the limit at tt but moves by hundreds of picoseconds at ff_cold, so it was not
 kept. The row stays in signoff/pending with its best figure.
+
+## 4 Second cut
+
+No attempt at `in` was made in this cut, so the cause of section 3 stands. The walk moved with the
+other changes, as the table below shows: the comparator couplings (4 MHz ahead of stages 3 and 4),
+the post-amplifier on the gm-tracking bias with narrow pairs and 100 um followers, the delay D, and
+the biquad drawn, extracted and with its capacitors refitted.
+
+| run | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| first cut, whole `signoff run`, schematic | 278 | 240 | 268 | 170 |
+| post-amplifier on `vbg`, `walk` bench, schematic | 271 | 230 | 267 | 162 |
+| comparator couplings and D, `walk` bench, schematic | 277 | 238 | 259 | 231 |
+| drawn biquad extracted, second-lobe arming, whole `signoff run` | 256 | 248 | 263 | 233 |
+
+Couplings of 16 MHz inside the comparator made 20 mA cross 400 ps early at ff_cold (399 ps of walk),
+which is why they sit at 4 MHz (design failure note 33). The front end alone still spreads its
+crossing by 500 ps to 630 ps from 2 uA to 20 mA (`frontend`, whole run), so the walk still rests on
+the post-amplifier's high-pass, as R17 found.
