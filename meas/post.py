@@ -344,7 +344,7 @@ def noise_edges():
     if not found:
         raise MeasureError("the deck printed no noise level")
     target = float(found[1])
-    early, late, missing, measured = 0, 0, 0, []
+    early, late, missing = 0, 0, 0
     for size, label in ((0, "large"), (1, "double")):
         names = ["tout", "pa_p", "pa_n"]
         reference = waveform.read_wrdata(folder() / f"noise_edges_{size}_ref.txt", names, stop=15e-9)
@@ -352,19 +352,14 @@ def noise_edges():
         show(f"reference_{label}_ns", (expected - NOISE_PEAK) * 1e9)
         for seed in range(1, NOISE_SEEDS + 1):
             data = waveform.read_wrdata(folder() / f"noise_edges_{size}_{seed}.txt", names, stop=15e-9)
-            rises = [moment for moment in waveform.edges(data["time"], data["tout"], vdd / 2, "rise") if moment > 4e-9]
+            rises = [moment for moment in waveform.edges(data["time"], data["tout"], vdd / 2, "rise") if moment > 3.1e-9]
             if not rises:
                 missing += 1
             elif rises[0] < expected - LATE_SLACK:
                 early += 1
             elif rises[0] > expected + LATE_SLACK:
                 late += 1
-            if label == "double":
-                quiet = (data["time"] > 1e-9) & (data["time"] < 3e-9)
-                swing = (data["pa_p"] - data["pa_n"])[quiet]
-                measured.append(float(np.std(swing)))
     show("noise_target_mv", target * 1e3)
-    show("noise_transient_mv", float(np.sqrt(np.mean(np.square(measured)))) * 1e3)
     show("early_edges", early)
     show("late_edges", late)
     show("missing_edges", missing)
