@@ -312,3 +312,25 @@ shape show why. Its gain at 250 MHz runs from 5.5 (ss_cold) to 9.2 (ff_cold), be
 temperature as planned (0.74 to 1.31 of tt). The noise at the comparator input, however, moves only
 from 1.42 mV to 1.72 mV over the corners, because the chain gain is not flat, so a trip that goes
 with temperature does not follow it. Not fixed. See doc/arming_attempts.md.
+
+## 45 Seeded noise runs refused
+
+The first `noise_edges` deck reseeded ngspice before each noisy run, and signoff refused it, because
+a deck simulates one sample and only a row's samples draw seeds. The deck now holds ten trrandom
+sources and switches on one for each run, so the ten noise records differ and repeat exactly.
+
+## 46 Transient noise check of noise_edges read the wrong level
+
+A check that compared the rms at the comparator input before the echo with .noise read 54 mV, 32
+times too high, because the window ran into the leading edge of the 20 mA echo. On the small echo
+alone it read 0.48 mV, 3.5 times too low, because a 2 ns window holds none of the noise below a few
+hundred MHz. The check was taken out. The level is set from .noise by construction (white input
+current times the root of the integral of Zt squared), and the bench prints that .noise level.
+
+## 47 noise_edges and the arming seeds take most of CI
+
+With ten noise sources held for 100 ps, `noise_edges` cost 823 CPU seconds at tt (`signoff sim`),
+and the arming bench about 190 s a run for 44 runs. Held for 200 ps, which is still flat well past
+the chain's 300 MHz, and with 15 ns runs, `noise_edges` costs 745, 530, 425 and 473 CPU seconds at
+tt, ss_cold, ss_hot and ff_cold (`signoff sim`, one corner each). The bisection now takes six runs
+over 100 nA to 3 uA, and each of its runs stops 1 ns after the corner's reference edge.
