@@ -188,7 +188,7 @@ another run is named. README section 1 names the run.
      - high
      - D is a ramp time set by rppd times cap_cmim, the MOS share moves it by +4 % and -5 %
      - ``tcomp_offset`` at every corner and the three crossed corners (doc/tcomp.md, the cell
-       before D was lengthened), and ``noise_edges``: no early edge at tt in a run of the bench alone (``signoff sim``, ten sources each for 20 mA and twice the nominal threshold); the whole run at every corner is that of CI
+       before D was lengthened), and ``noise_edges``: no early edge at any corner in runs of the bench alone (``signoff sim`` at each corner, ten noise records each for 20 mA and for twice the nominal threshold)
    * - R22
      - A trip that rises with temperature fails unless the chain gain is flat
      - high
