@@ -138,7 +138,7 @@ another run is named. README section 1 names the run.
      - Arming threshold moves with the corner, and its seeds were drawn at tt only
      - high
      - Seeds at every corner in the lock, arming gain on a bias whose gm tracks the load resistors
-     - ``arming`` with ten seeds at every corner. Not met: seeds span 5.01 to 6.80 times the noise at tt, 6.79 to 9.24 at ss_cold, 9.00 to 11.33 at ss_hot and 2.72 to 4.12 at ff_cold, so the row stays in
+     - ``arming`` with ten seeds at every corner. Not met: seeds span 5.03 to 6.92 times the noise at tt, 6.93 to 9.05 at ss_cold, 8.76 to 11.39 at ss_hot and 2.72 to 4.16 at ff_cold, so the row stays in
        signoff/pending (design failure note 44, doc/arming_attempts.md)
    * - R14
      - Arming trip comparable to the pair's offset
@@ -160,12 +160,12 @@ another run is named. README section 1 names the run.
      - Arming on the second lobe through a 120 MHz coupling and a 150 MHz low-pass, tout delayed by D
      - doc/arming_filter (study on ``precision`` runs) and ``arming_late``, which prints the Rice
        estimate and the ideal-filter bound at every corner. The project's row ``false_arming``
-       is met at ss_cold (0.04 per us) and ss_hot, and missed at tt (1.4 per us) and ff_cold (50 per us), where the ideal filter would give 150 per us at the same threshold
+       is met at ss_cold (0.019 per us) and ss_hot, and missed at tt (1.25 per us) and ff_cold (52 per us)
    * - R17
      - Walk rests on a cancellation in the post-amplifier
      - high
      - Not fixed at ``in``. The front end still makes 20 mA late (``frontend``)
-     - ``walk``: 256, 248, 263 and 233 ps. Missed at tt and ss_hot, listed in signoff/pending
+     - ``walk``: 256, 248, 262 and 234 ps. Missed at tt and ss_hot, listed in signoff/pending
    * - R18
      - Transimpedance spread of 2.6 to 1
      - medium

@@ -18,34 +18,35 @@ after its first lobe is the timing point whatever the amplitude. The channel run
 
 The tables below give each row at every corner, with the nominal figure and, where seeds run, the
 range over the ten seeds. They come from the whole `signoff run signoff/bazxing.toml` of this cut
-(the first whole run of this cut, before the last changes to the comparator's output inverter, the bisection and the noise_edges deck; startup at ff_cold and noise_edges gave no figure in it): every block is schematic with estimated wire loads except the biquad, which is drawn
+(.ci/run on a clean clone of commit d05ab8a, 10,336 CPU seconds and 27 minutes on 8 cores): every block is schematic with estimated wire loads except the biquad, which is drawn
 and simulated extracted with its fingers merged. The model and the logic rows are not built yet.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
 | function (edge errors) | 0 | 0 | 0 | 0 | 0 | met |
-| walk, 2 uA to 20 mA | at most 250 ps | 256 ps | 248 ps | 263 ps | 233 ps | missed, listed in signoff/pending |
+| walk, 2 uA to 20 mA | at most 250 ps | 256 ps | 248 ps | 262 ps | 234 ps | missed, listed in signoff/pending |
 | input noise (estimate) | at most 130 nA | 85.6 nA | 72.7 nA | 109.2 nA | 71.4 nA | met |
-| upper -3 dB frequency | 200 to 350 MHz | 291 MHz | 285 MHz | 284 MHz | 304 MHz | met |
-| arming threshold over noise, ten seeds | 4 to 7 | 5.01 to 6.80 | 6.79 to 9.24 | 9.00 to 11.33 | 2.72 to 4.12 | missed, listed in signoff/pending |
-| precision at SNR 12 (estimate) | at most 120 ps | 93.6 ps | 92.1 ps | 92.3 ps | 93.5 ps | met |
-| 10 uA echo 100 ns after 20 mA | at most 100 ps | 15.3 ps | 0.8 ps | 33.3 ps | 18.9 ps | met |
+| upper -3 dB frequency | 200 to 350 MHz | 291 MHz | 285 MHz | 284 MHz | 305 MHz | met |
+| arming threshold over noise, ten seeds | 4 to 7 | 5.03 to 6.92 | 6.93 to 9.05 | 8.76 to 11.39 | 2.72 to 4.16 | missed, listed in signoff/pending |
+| precision at SNR 12 (estimate) | at most 120 ps | 93.6 ps | 92.1 ps | 92.4 ps | 93.4 ps | met |
+| 10 uA echo 100 ns after 20 mA | at most 100 ps | 15.3 ps | 0.7 ps | 32.8 ps | 18.7 ps | met |
 | power | at most 25 mW | 17.4 mW | | | | met |
 | TIA phase margin, both crossings | at least 45 deg | 96.8 | 96.1 | 98.3 | 95.2 | met |
 | CMFB phase margin | at least 45 deg | 55.8 | 55.2 | 66.1 | 53.4 | met |
-| start-up, nodes off their operating point | 0 | 0 | 0 | 0 | no figure | no figure at ff_cold |
+| start-up, nodes off their operating point | 0 | 0 | 0 | 0 | 0 | met |
 | model against transistor walk | at most 40 ps | | | | | not built |
 
 The project adds rows of its own, which the same run holds.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
-| false arming, Rice estimate at the threshold pair | at most 0.1 per us | 1.38 | 0.0404 | 1.34e-05 | 50 | missed, listed in signoff/pending |
+| false arming, Rice estimate at the threshold pair | at most 0.1 per us | 1.25 | 0.0185 | 4.51e-05 | 52.4 | missed, listed in signoff/pending |
 | late `tout` edges, echoes of 1 to 2 times the threshold | 0 | 0 | 0 | 0 | 0 | met |
-| early `tout` edges with input noise, ten seeds each | 0 | no figure | no figure | no figure | no figure | no figure |
-| `in` above vdd for a 20 mA echo | at most 0.3 V | 0.223 V | 0.265 V | 0.285 V | 0.054 V | met |
+| early `tout` edges with input noise, ten seeds each | 0 | 0 | 0 | 0 | 0 | met |
+| `in` above vdd for a 20 mA echo | at most 0.3 V | 0.223 V | 0.265 V | 0.286 V | 0.054 V | met |
 
-Everything that is missed or not built is listed in signoff/pending, which CI prints. The drawn biquad is signed off on its own
+Everything that is missed or not built is listed in signoff/pending, which CI prints. doc/results.md
+gives every row at every corner as generated from the same run. The drawn biquad is signed off on its own
 in `signoff run signoff/biquad.toml`: zero DRC errors, an LVS match, 2088 fF of extracted wiring and
 a CMFB phase margin of 58.4, 60.1, 67.0 and 51.5 degrees at tt, ss_cold, ss_hot and ff_cold
 (`biquad_stab`, extracted), with the planted capacitor fault caught by LVS.

@@ -34,14 +34,14 @@ marks runs of the arming path alone driven with the echo shape taken at the comp
 | 7 | no low-pass, and a CMOS stage with a higher trip | block, four corners | static trip at the comparator input 3.4, 3.6, 5.2 and 2.1 mV, against 4.5, 4.9, 7.1 and 2.7 mV | no, the spread between corners stayed |
 
 The whole run with attempt 5, the extracted biquad and D of about 2.5 ns gives the table below
-(`signoff run signoff/bazxing.toml`, ten seeds at each corner).
+(`signoff run signoff/bazxing.toml` in .ci/run on a clean clone, ten seeds at each corner).
 
 | corner | seeds, least to most | input noise (nA) |
 |---|---|---|
-| tt | 5.01 to 6.80 | 85.6 |
-| ss_cold | 6.79 to 9.24 | 72.7 |
-| ss_hot | 8.99 to 11.18 | 109.2 |
-| ff_cold | 2.72 to 4.12 | 71.4 |
+| tt | 5.03 to 6.92 | 85.6 |
+| ss_cold | 6.93 to 9.05 | 72.7 |
+| ss_hot | 8.76 to 11.39 | 109.2 |
+| ff_cold | 2.72 to 4.16 | 71.4 |
 
 ## Analysis
 

@@ -67,7 +67,7 @@ the biquad drawn, extracted and with its capacitors refitted.
 | first cut, whole `signoff run`, schematic | 278 | 240 | 268 | 170 |
 | post-amplifier on `vbg`, `walk` bench, schematic | 271 | 230 | 267 | 162 |
 | comparator couplings and D, `walk` bench, schematic | 277 | 238 | 259 | 231 |
-| drawn biquad extracted, second-lobe arming, whole `signoff run` | 256 | 248 | 263 | 233 |
+| drawn biquad extracted, second-lobe arming, whole `signoff run` in .ci/run | 256 | 248 | 262 | 234 |
 
 Couplings of 16 MHz inside the comparator made 20 mA cross 400 ps early at ff_cold (399 ps of walk),
 which is why they sit at 4 MHz (design failure note 33). The front end alone still spreads its
