@@ -112,20 +112,22 @@ attempts are in doc/walk_attempts.md and doc/arming_attempts.md.
 - The clamp study (doc/clamp_study) bounds the large-echo walk. With the input allowed 0.8 V to
   0.9 V above its DC level, an ideal clamp makes a 20 mA echo 450 ps to 590 ps late (clamp study,
   ideal model), so the walk row can be met only if the later stages pull large echoes back. The TIA
-  and biquad still make 20 mA 500 ps to 630 ps late (`frontend`, whole run), and the walk rests on
+  and biquad still make 20 mA 500 ps to 630 ps late (`frontend`, CI run, schematic with the biquad
+  extracted), and the walk rests on
   the post-amplifier's 70 MHz high-pass.
 - The arming decision moved to the second lobe, about twice the first. A CR-RC near 100 to 150 MHz
   on it reaches 89 % of the signal-to-noise ratio of a filter matched to the echo, against 40 % for
-  the first lobe (doc/arming_filter, `precision` run at tt). The timing comparator output reaches
+  the first lobe (doc/arming_filter, `precision` runs of the CI run at every corner, schematic with
+  the biquad extracted). The timing comparator output reaches
   the latches delayed by D, a ramp time of rppd and cap_cmim, so that the decision comes first.
 - Every edge is judged against its own corner: the bisection and `late_edges` against a reference
   2 uA echo of the same run, `function` and `echo` against the delayed comparator edge of each echo.
-- The arming threshold stays within 15 % over the ten seeds at one corner, but moves by two to one
-  between corners. The trip of the unequal pair goes with absolute temperature as planned, while
+- The arming threshold stays within about 15 % over the ten seeds at one corner, but moves by two to
+  one between corners (`arming`, CI run, schematic with the biquad extracted). The trip of the unequal pair goes with absolute temperature as planned, while
   the noise at the comparator input hardly moves, because the chain gain is not flat: the biquad
   still runs on a fixed current (design failure note 44).
 - The timing comparator's offset fell from 1.65 mV to at most 0.20 mV sigma with couplings ahead of
-  its later stages. Couplings of 16 MHz there drooped under a 20 mA echo and made it cross 400 ps
+  its later stages (`tcomp_offset` block bench, seeds 1 to 10, schematic). Couplings of 16 MHz there drooped under a 20 mA echo and made it cross 400 ps
   early at ff_cold, so they sit at 4 MHz.
 - The drawn biquad carried up to 260 fF of wiring on its integrator nodes. Its capacitors were
   refitted to the response before layout. Magic's netlist of one instance a finger simulated five

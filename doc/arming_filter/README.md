@@ -21,6 +21,7 @@ its output gives the least false-arming rate that any filter can give at that th
 `arming_late` bench prints that bound as `ideal_false_arm_per_us` at every corner, beside the Rice
 estimate of the built path (`false_arm_per_us`).
 
-The table in study.txt shows the CR-RC near 100 to 150 MHz at about 89 % of the ideal filter,
-against 40 % for the first lobe alone. The arming path therefore takes a 120 MHz input coupling and
+study.txt was made from the `precision` runs of the whole `signoff run` in .ci/run at the four
+corners (schematic, biquad extracted). It shows the CR-RC near 100 to 150 MHz at 88 % to 91 % of the
+ideal filter at every corner, against 39 % to 44 % for the first lobe alone. The arming path therefore takes a 120 MHz input coupling and
 a 150 MHz low-pass between its first and second gain stages.
