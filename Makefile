@@ -77,7 +77,7 @@ walk-mismatch: rtl build/extracted/biquad_merged.spice
 
 # Crossed corners, outside CI, recorded in doc/crossed_corners.md
 CROSSED       := ff_hot_low ss_passive_fast ff_passive_slow
-CROSSED_BENCH := function frontend ac stab startup arming walk
+CROSSED_BENCH := function frontend ac stab startup arming walk arming_late
 
 crossed: rtl build/extracted/biquad_merged.spice
 	@mkdir -p build/crossed

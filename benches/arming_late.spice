@@ -35,7 +35,8 @@ wrdata arming_pair_noise.txt onoise_spectrum
 * Reference edge
 * A 2 uA echo gives the corner's own crossing plus D, against which every
 * later edge is judged. Its edge must exist, or the bench fails.
-save v(tout) v(vdd) v(xdut.xacomp.pairp) v(xdut.xacomp.pairn) v(xdut.pa_p) v(xdut.pa_n)
+save v(tout) v(vdd) v(xdut.xacomp.pairp) v(xdut.xacomp.pairn) v(xdut.pa_p) v(xdut.pa_n) v(armed)
+save v(xdut.tcmp) v(xdut.xtcomp.tfast)
 setplot const
 let reference = 0
 let supply = 0
@@ -91,7 +92,7 @@ foreach factor 1.05 1.4 2
   alterparam amp = $&larger
   reset
   tran 20p 19n
-  wrdata arming_late_{$factor}.txt v(tout) v(vdd)
+  wrdata arming_late_{$factor}.txt v(tout) v(vdd) v(armed) v(xdut.tcmp) v(xdut.xtcomp.tfast)
 end
 .endc
 

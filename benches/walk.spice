@@ -24,12 +24,12 @@ rrearm   rearm_s rearm 50
 
 .control
 set num_threads=1
-save v(tout) v(in)
+save v(tout) v(in) v(xdut.tcmp) v(xdut.xtcomp.tfast)
 foreach level 2u 6.32u 20u 63.2u 200u 632u 2m 6.32m 20m
   alterparam amp = $level
   reset
   tran 20p 14n
-  wrdata walk_{$level}.txt v(tout) v(in)
+  wrdata walk_{$level}.txt v(tout) v(in) v(xdut.tcmp) v(xdut.xtcomp.tfast)
 end
 .endc
 

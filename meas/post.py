@@ -132,13 +132,22 @@ def walk():
     vdd = supply()
     delays, peaks = {}, {}
     for label in WALK_LEVELS:
-        data = waveform.read_wrdata(folder() / f"walk_{label}.txt", ["tout", "in"], stop=14e-9)
+        data = waveform.read_wrdata(folder() / f"walk_{label}.txt", ["tout", "in", "tcmp", "tfast"], stop=14e-9)
         edge = waveform.first_crossing(data["time"], data["tout"], vdd / 2, "rise", after=WALK_PEAK - 4e-9)
         delays[label] = edge - WALK_PEAK
         peaks[label] = float(np.max(data["in"]))
         show(f"delay_{label.replace('.', 'p')}_ps", delays[label] * 1e12)
         show(f"in_peak_{label.replace('.', 'p')}_v", peaks[label])
     show("in_over_vdd_20m_v", peaks["20m"] - vdd)
+
+    # First lobe of 20 mA at the comparator, which D must not outlast
+    data = waveform.read_wrdata(folder() / "walk_20m.txt", ["tout", "in", "tcmp", "tfast"], stop=14e-9)
+    time = data["time"]
+    start = waveform.first_crossing(time, data["tfast"], vdd / 2, "rise", after=WALK_PEAK - 5.5e-9)
+    crossing = waveform.first_crossing(time, data["tfast"], vdd / 2, "fall", after=start)
+    delayed = waveform.first_crossing(time, data["tcmp"], vdd / 2, "fall", after=crossing)
+    show("lobe_20m_ns", (crossing - start) * 1e9)
+    show("d_20m_ns", (delayed - crossing) * 1e9)
     show("walk_pp_ps", waveform.span(delays.values()) * 1e12)
 
 
@@ -322,11 +331,35 @@ def arming_late():
 
     # Echoes just above the threshold must give one edge, in time, or none
     late = 0
+    window = None
     for factor in ("1.05", "1.4", "2"):
-        data = waveform.read_wrdata(folder() / f"arming_late_{factor}.txt", ["tout", "vdd"], stop=19e-9)
-        rises = waveform.edges(data["time"], data["tout"], float(data["vdd"][-1]) / 2, "rise")
+        data = waveform.read_wrdata(folder() / f"arming_late_{factor}.txt",
+                                    ["tout", "vdd", "armed", "tcmp", "tfast"], stop=19e-9)
+        half = float(data["vdd"][-1]) / 2
+        rises = waveform.edges(data["time"], data["tout"], half, "rise")
         late += sum(1 for moment in rises if moment > reference + LATE_SLACK)
+        if window is None and waveform.edges(data["time"], data["armed"], half, "rise"):
+            window = (factor, delay_window(data, half))
     show("late_edges", late)
+
+    # Window of D on the smallest echo that arms
+    if window is None:
+        raise MeasureError("no echo of 1.05, 1.4 or 2 times the threshold armed")
+    factor, (delay, decision) = window
+    show("window_factor", float(factor))
+    show("d_ns", delay * 1e9)
+    show("decision_ns", decision * 1e9)
+    show("d_after_decision_ns", (delay - decision) * 1e9)
+
+
+def delay_window(data, half):
+    """(D, arming decision) after the first crossing, from tfast, tcmp and armed."""
+    time = data["time"]
+    start = waveform.first_crossing(time, data["tfast"], half, "rise", after=3e-9)
+    crossing = waveform.first_crossing(time, data["tfast"], half, "fall", after=start)
+    delayed = waveform.first_crossing(time, data["tcmp"], half, "fall", after=crossing)
+    armed = waveform.first_crossing(time, data["armed"], half, "rise", after=3e-9)
+    return delayed - crossing, armed - crossing
 
 
 # --------------------------------------------------------------------------

@@ -73,3 +73,60 @@ Couplings of 16 MHz inside the comparator made 20 mA cross 400 ps early at ff_co
 which is why they sit at 4 MHz (design failure note 33). The front end alone still spreads its
 crossing by 500 ps to 630 ps from 2 uA to 20 mA (`frontend`, whole run), so the walk still rests on
 the post-amplifier's high-pass, as R17 found.
+
+## 5 Attempts at the input
+
+The 20 mA echo is late at `in` itself, before any gain stage. In the TIA run alone (bench network,
+TIA loaded by 0.3 pF, tt) the input returns through its resting level 953 ps after the peak for
+2 uA and 1540 ps after it for 20 mA, and the TIA output follows 150 ps to 220 ps later. Four
+attempts were made at `in`, each judged by the `walk` deck with only the named cells changed
+("deck"), on the schematic with the extracted biquad. Delays are in ps after the echo peak, for the
+nine levels from 2 uA to 20 mA.
+
+| # | change and reason | corner | walk (ps) | delays (ps) |
+|---|---|---|---|---|
+| A8 | stacked clamp pair at `in` removed, so that `in` swings up to the vdd clamp and the inductor current builds faster | tt | 244 | 5031 4972 4947 4948 4955 4955 5002 5077 5192 |
+| A8 | | ss_hot | 261 | 6038 5981 5944 5937 5939 5917 5940 5984 6178 |
+| A9 | A8 with the input device at L 0.18 um (200 um wide, dummy alike), which lowers `in` from 0.53 V to 0.47 V at tt and raises the loop gain, so the input resistance falls | tt | 201 | 5100 5041 5018 5020 5028 4982 4977 5067 5177 |
+| A9 | | ss_cold | 286 | 5932 5890 5861 5857 5843 5738 5715 5804 6000 |
+| A9 | | ss_hot | 256 | 6108 6051 6015 6007 6008 5943 5920 5983 6175 |
+| A9 | | ff_cold | 259 | 4300 4246 4234 4242 4267 4240 4246 4317 4057 |
+| A10 | A9 with the comparator's first two couplings at 8 MHz instead of 16 MHz, to take back the pull that made 20 mA early at ff_cold | tt | 248 | 5182 5125 5103 5094 5086 5036 5038 5141 5283 |
+| A10 | | ss_hot | 283 | 6184 6127 6091 6077 6063 5996 5980 6053 6262 |
+| A10 | | ff_cold | 196 | 4389 4339 4325 4322 4325 4296 4312 4423 4492 |
+| A11 | A9 with the post-amplifier high-pass at 55 MHz instead of 70 MHz | tt | 234 | 5141 5083 5064 5067 5076 5028 5028 5127 5262 |
+| A11 | | ss_cold | 314 | 5973 5932 5905 5903 5889 5784 5764 5861 6078 |
+| A11 | | ss_hot | 274 | 6150 6092 6058 6052 6056 5994 5977 6047 6251 |
+| A11 | | ff_cold | 139 | 4341 4290 4280 4290 4315 4285 4297 4401 4419 |
+
+A8 also let `in` reach 0.315 V above vdd at ss_hot, over the 0.3 V of the `input_clamp` row. A9 cut
+the crossing spread at the biquad output (`frontend`, schematic with the extracted biquad) to 513,
+455, 553 and 477 ps at tt, ss_cold, ss_hot and ff_cold, against 616 ps at tt before. A resistor of
+300 ohm to 500 ohm in series with the single clamp device, tried on the TIA alone, held the 2 mA
+and 6.32 mA echoes within 70 ps of 2 uA at the TIA output but left 20 mA 460 ps late.
+
+None of the four was kept. A9 shows the trade. With less lateness from the front end, the
+compensation in the later stages, which is unchanged, now pulls the 632 uA and 2 mA echoes early at
+ss_cold and ss_hot, and pulls 20 mA 240 ps early at ff_cold. Probes of A9 and A10 in the channel
+(crossings of the biquad and post-amplifier outputs and of the undelayed comparator output) show
+where the pull comes from. At ff_cold the comparator moves the 20 mA crossing 510 ps earlier than
+that of 2 uA, against 155 ps at tt, because its 16 MHz input coupling droops while the
+post-amplifier output sits limited near 470 mV for about 4 ns. At ss_hot the post-amplifier pulls
+the 632 uA to 2 mA echoes 100 ps to 190 ps early.
+
+## 6 Bound at the input
+
+doc/walk_front/study.py solves the input node alone, with the bench network, a capacitance fitted to
+the 953 ps crossing of a small echo (1.7 pF), an ideal linear input resistance and an ideal clamp
+at a ceiling above the resting level. Its output is doc/walk_front/study.txt. Even this ideal input
+makes 20 mA cross 415 ps to 641 ps late with 380 ohm, and 300 ps to 524 ps late with 250 ohm, for
+0.8 V to 1.2 V of room. The `input_clamp` row allows `in` up to vdd + 0.3 V, which leaves 0.77 V of
+room at ss_cold, 0.84 V at ss_hot, 0.97 V at tt and 1.09 V at ff_cold above the resting levels of
+the present TIA (0.61, 0.54, 0.53 and 0.53 V). The bound is then about 660, 615, 540 and 460 ps at
+380 ohm, and the present TIA makes 20 mA 587 ps late at `in` at tt, within 50 ps of it.
+
+No circuit at `in` can therefore bring the 20 mA lateness near the 190 ps aimed at, and the
+compensation in the later stages stays in the hundreds of picoseconds. Its pull depends on the
+swing and the time for which the limited stages sit at their rails, which move with the corner,
+while the lateness it cancels moves with the room at `in`, which is set by vdd. The walk row stays in
+signoff/pending with the figures of the design before these attempts (256, 248, 262 and 234 ps).
