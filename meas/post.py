@@ -142,9 +142,12 @@ def walk():
 
     # First lobe of 20 mA at the comparator, which D must not outlast
     data = waveform.read_wrdata(folder() / "walk_20m.txt", ["tout", "in", "tcmp", "tfast"], stop=14e-9)
+    # A comparator that rests high has no rising edge, and its lobe is counted from 0.5 ns.
     time = data["time"]
-    start = waveform.first_crossing(time, data["tfast"], vdd / 2, "rise", after=WALK_PEAK - 5.5e-9)
-    crossing = waveform.first_crossing(time, data["tfast"], vdd / 2, "fall", after=start)
+    opened = WALK_PEAK - 5.5e-9
+    crossing = waveform.first_crossing(time, data["tfast"], vdd / 2, "fall", after=opened)
+    rises = [moment for moment in waveform.edges(time, data["tfast"], vdd / 2, "rise") if opened < moment < crossing]
+    start = rises[-1] if rises else opened
     delayed = waveform.first_crossing(time, data["tcmp"], vdd / 2, "fall", after=crossing)
     show("lobe_20m_ns", (crossing - start) * 1e9)
     show("d_20m_ns", (delayed - crossing) * 1e9)
@@ -355,8 +358,7 @@ def arming_late():
 def delay_window(data, half):
     """(D, arming decision) after the first crossing, from tfast, tcmp and armed."""
     time = data["time"]
-    start = waveform.first_crossing(time, data["tfast"], half, "rise", after=3e-9)
-    crossing = waveform.first_crossing(time, data["tfast"], half, "fall", after=start)
+    crossing = waveform.first_crossing(time, data["tfast"], half, "fall", after=3e-9)
     delayed = waveform.first_crossing(time, data["tcmp"], half, "fall", after=crossing)
     armed = waveform.first_crossing(time, data["armed"], half, "rise", after=3e-9)
     return delayed - crossing, armed - crossing

@@ -2,9 +2,10 @@
 # report.py
 # Walk tables from the walk bench's own output
 # --------------------------------------------------------------------------
-"""python3 -m meas.report typical LOG | corners LOG... | mismatch RUN... | results CSV, where LOG is a
-post.log of meas.post walk, RUN a signoff sim --out folder of the walk bench with its seeds, and CSV
-the spec/values.csv of a whole signoff run."""
+"""python3 -m meas.report typical LOG | corners LOG... | mismatch RUN... | results CSV | window SPEC...,
+where LOG is a post.log of meas.post walk, RUN a signoff sim --out folder of the walk bench with its
+seeds, CSV the spec/values.csv of a whole signoff run, and SPEC the spec folder of a signoff run
+that holds the arming_late and walk benches."""
 
 import csv
 
@@ -130,6 +131,40 @@ def results(path):
         print(f"| {name} | {units[name]} | " + " | ".join(cells) + " |")
 
 
+def posted(path):
+    found = {}
+    for line in path.read_text().split("\n"):
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if match:
+            found[match[1]] = float(match[2])
+    return found
+
+
+def window(folders):
+    """Window of D at each corner: the decision on an echo at the threshold, and the 20 mA lobe."""
+    print("| corner | D (ns) | decision at the threshold (ns) | D after the decision (ns) "
+          "| first lobe of 20 mA (ns) | D at 20 mA (ns) |")
+    print("|---|---|---|---|---|---|")
+    for folder in folders:
+        folder = Path(folder)
+        corners = sorted({log.parent.name for bench in ("arming_late", "walk")
+                          for log in (folder / bench).glob("*/post.log") if "_sample_" not in log.parent.name})
+        if not corners:
+            raise SystemExit(f"{folder}: no post.log of arming_late or walk")
+        for corner in corners:
+            late = folder / "arming_late" / corner / "post.log"
+            walk = folder / "walk" / corner / "post.log"
+            if not late.is_file() or not walk.is_file():
+                raise SystemExit(f"{folder}: arming_late or walk has no post.log at {corner}")
+            first, second = posted(late), posted(walk)
+            needed = [(first, "d_ns"), (first, "decision_ns"), (first, "d_after_decision_ns"),
+                      (second, "lobe_20m_ns"), (second, "d_20m_ns")]
+            if missing := [name for found, name in needed if name not in found]:
+                raise SystemExit(f"{folder} at {corner}: no {', '.join(missing)}")
+            cells = " | ".join(f"{found[name]:.2f}" for found, name in needed)
+            print(f"| {corner} | {cells} |")
+
+
 def main(argv):
     if len(argv) >= 3 and argv[1] == "typical":
         typical(argv[2])
@@ -139,6 +174,8 @@ def main(argv):
         mismatch(argv[2:])
     elif len(argv) == 3 and argv[1] == "results":
         results(argv[2])
+    elif len(argv) >= 3 and argv[1] == "window":
+        window(argv[2:])
     else:
         print(__doc__, file=sys.stderr)
         return 2

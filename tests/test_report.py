@@ -33,3 +33,25 @@ def test_corners_lists_a_failed_corner(tmp_path, capsys):
     rows = [line for line in capsys.readouterr().out.split("\n") if line.startswith("| ")]
     assert rows[-2].startswith("| cases |") and rows[-2].endswith("| 661 ps |")
     assert rows[-1].startswith("| ss_cold |") and "failed" in rows[-1]
+
+
+def spec_folder(root, late_text, walk_text):
+    for bench, text in (("arming_late", late_text), ("walk", walk_text)):
+        (root / bench / "tt").mkdir(parents=True)
+        (root / bench / "tt" / "post.log").write_text(text)
+    (root / "walk" / "tt_sample_1").mkdir()
+    return root
+
+
+def test_window_gives_d_and_the_decision(tmp_path, capsys):
+    late = "d_ns = 2.5068\ndecision_ns = 2.4322\nd_after_decision_ns = 0.0746\n"
+    walk = "lobe_20m_ns = 6.4706\nd_20m_ns = 2.5136\nwalk_pp_ps = 255.6\n"
+    report.window([spec_folder(tmp_path, late, walk)])
+    rows = [line for line in capsys.readouterr().out.split("\n") if line.startswith("| tt")]
+    assert rows == ["| tt | 2.51 | 2.43 | 0.07 | 6.47 | 2.51 |"]
+
+
+def test_window_without_the_lobe_fails(tmp_path):
+    late = "d_ns = 2.5068\ndecision_ns = 2.4322\nd_after_decision_ns = 0.0746\n"
+    with pytest.raises(SystemExit, match="lobe_20m_ns"):
+        report.window([spec_folder(tmp_path, late, "walk_pp_ps = 255.6\n")])
