@@ -65,19 +65,22 @@ xcop   outp   pairp  cap_cmim     w=26u   l=26u           $ 1 pF, 40 MHz with 4 
 xcon   outn   pairn  cap_cmim     w=26u   l=26u           $ 1 pF, 40 MHz with 4 k
 xrpp   pairp  vcm    vss  rppd    w=0.5u  l=7.5u          $ 4 k bias
 xrpn   pairn  vcm    vss  rppd    w=0.5u  l=7.5u          $ 4 k bias
+xrpt   vdd    pairp  vss  rppd    w=0.5u  l=160u          $ 86 k, lifts pairp by the trip
 
 * --------------------------------------------------------------------------
 * Threshold pair
 * --------------------------------------------------------------------------
-* The signal side is the narrow device, on the input that the second lobe
-* drives high. Its width ratio of 1 to 2 sets a trip near n U_T ln 2, which
-* goes with absolute temperature, far above the pair's own offset.
+* The pair is matched, and xrpt lifts the reference gate through xrpp, so the
+* trip is a resistor ratio times vdd - vcm, about 20 mV at tt. Over the
+* corners the noise at the comparator input moves with vdd and not with
+* absolute temperature, which is why the trip is not set by unequal devices.
+* Larger devices at the same current were slower and doubled the threshold.
 xtt    ttail  vbn    vss  vss  sg13_lv_nmos  w=4u   l=0.5u  ng=1   $ 40 uA tail
-xtha   cmpx   pairn  ttail vss sg13_lv_nmos  w=40u  l=0.5u  ng=8   $ signal side, 0.4 uA/um, gm/ID 25
-xthb   cmpy   pairp  ttail vss sg13_lv_nmos  w=80u  l=0.5u  ng=16  $ twice xtha
+xtha   cmpx   pairn  ttail vss sg13_lv_nmos  w=60u  l=0.5u  ng=12  $ signal side, 0.33 uA/um, gm/ID 25
+xthb   cmpy   pairp  ttail vss sg13_lv_nmos  w=60u  l=0.5u  ng=12  $ matched to xtha
 
 * diode loads, no positive feedback
-xtdx   cmpx   cmpx   vdd  vdd  sg13_lv_pmos  w=20u  l=0.5u  ng=4   $ long L for matching
+xtdx   cmpx   cmpx   vdd  vdd  sg13_lv_pmos  w=20u  l=0.5u  ng=4   $ 1 uA/um, low VSG for pair room at ss_cold
 xtdy   cmpy   cmpy   vdd  vdd  sg13_lv_pmos  w=20u  l=0.5u  ng=4
 xwcx   cmpx   vss    cparasitic   c=5f                    $ wire estimate
 xwcy   cmpy   vss    cparasitic   c=5f                    $ wire estimate
@@ -87,7 +90,7 @@ xwcy   cmpy   vss    cparasitic   c=5f                    $ wire estimate
 * decide inside the lobe. It adds its offset divided by the first stage gain.
 xst    stail  vbn    vss  vss  sg13_lv_nmos  w=10u  l=0.5u  ng=2   $ 100 uA tail
 xsa    sd     cmpy   stail vss sg13_lv_nmos  w=10u  l=0.5u  ng=2   $ 5 uA/um
-xsb    cmpz   cmpx   stail vss sg13_lv_nmos  w=10u  l=0.5u  ng=2   $ 5 uA/um
+xsb    cmpz   cmpx   stail vss sg13_lv_nmos  w=10u  l=0.5u  ng=2
 xsd    sd     sd     vdd  vdd  sg13_lv_pmos  w=10u  l=0.5u  ng=2   $ mirror diode
 xsm    cmpz   sd     vdd  vdd  sg13_lv_pmos  w=10u  l=0.5u  ng=2   $ mirror output
 

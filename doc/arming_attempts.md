@@ -32,6 +32,12 @@ marks runs of the arming path alone driven with the echo shape taken at the comp
 | 5 | gain stages on the gm-tracking bias `vbg`, D about 2.5 ns | `arming`, schematic | 6.34 (tt), 8.27 (ss_cold), 10.5 (ss_hot) | yes |
 | 6 | D about 3.0 ns | `arming`, ss_hot, schematic | 10.5, unchanged | no, the threshold was not set by the time of the decision |
 | 7 | no low-pass, and a CMOS stage with a higher trip | block, four corners | static trip at the comparator input 3.4, 3.6, 5.2 and 2.1 mV, against 4.5, 4.9, 7.1 and 2.7 mV | no, the spread between corners stayed |
+| 8 | D about 3.5 ns (xca and xcb 12 um) | `arming_late`, tt, ss_hot, ff_cold, schematic | threshold 506, 1122 and 240 nA, against 533, 1122 and 253 nA with D of 2.5 ns | no, the threshold is set by the trip and not by the time of the decision |
+| 9 | equal pair of 60 um, and the reference gate lifted by a resistor from vdd through its 4 k bias, so that the trip follows vdd | `arming`, tt, ss_cold, ss_hot, ff_cold, schematic | 53 k: 6.93, 7.74, 7.88, 6.73. 75 k: 5.60, 6.60, 6.72, 5.16. 86 k: 5.04, 5.93, 6.04, 4.63 | yes |
+| 9a | 9 at 86 k with ten seeds | `arming`, ss_hot and ff_cold, seeds 1 to 10 | ss_hot 4.67 to 6.99, ff_cold 3.39 to 5.17 (one seed under 4) | yes |
+| 9b | 9 with resistor loads of 12 k on the pair | `arming`, ss_hot and ff_cold | 8.77 and 3.67 | no, the spread between corners came back |
+| 9c | 9 with loads of 40/1 um and a second stage of 20/1 um at the same current | `arming`, four corners | 10.1, 11.9, 13.4, 9.2 | no, the slower decision doubled the threshold |
+| 9d | 9 with the pair, its loads and the second stage at twice the width and current, and 92 k | `arming`, ss_hot and ff_cold, seeds 1 to 10 | ss_hot 4.92 to 6.99, ff_cold 3.56 to 5.43 (one seed under 4) | no, `function` at ff_cold stopped on a too small time step at 168 ns |
 
 The whole run with attempt 5, the extracted biquad and D of about 2.5 ns gives the table below
 (`signoff run signoff/bazxing.toml` in .ci/run on a clean clone, ten seeds at each corner).
@@ -45,15 +51,26 @@ The whole run with attempt 5, the extracted biquad and D of about 2.5 ns gives t
 
 ## Analysis
 
-Within one corner the ten seeds stay within about 15 % of each other, so the pair's trip is well
-clear of its offset (R14). The spread between corners is the problem. Block runs of the arming path
-(attempt 7) show two causes. Its gain at 250 MHz runs from 5.5 at ss_cold to 9.2 at ff_cold,
-because the 150 MHz low-pass follows the passive corner and gm R tracks only roughly at L 0.3. The
-trip of the unequal pair goes with absolute temperature, as planned, from 0.74 of its tt value at
-ff_cold to 1.31 at ss_hot. That plan assumed a chain gain flat within 15 %, so that the noise at the
-comparator input would go with temperature as well. The chain gain is not flat (14.4 kohm to 24.7
-kohm, `ac`), because the biquad stays on a fixed current, and the noise at the comparator input
-moves only from 1.42 mV to 1.72 mV over the corners. A trip that is constant at the comparator
-input would follow it within about 10 %. Two ways remain: a biquad whose gain holds over the
-corners (both its tails and its PMOS loads on gm-tracking currents), so that the PTAT trip follows
-the noise, or a trip that does not move with temperature. The row stays in signoff/pending.
+Within one corner the ten seeds of attempt 5 stayed within about 15 % of each other, so the pair's
+trip was well clear of its offset (R14). The spread between corners was the problem. Block runs of
+the arming path (attempt 7) showed that the trip of the unequal pair went with absolute temperature,
+as planned, from 0.74 of its tt value at ff_cold to 1.31 at ss_hot, while the noise at the
+comparator input moved only from 1.42 mV to 1.72 mV, because the chain gain is not flat (14.4 kohm
+to 24.7 kohm, `ac`). That noise follows vdd instead. `arming_late` at the four corners gives 1.71,
+1.46, 1.57 and 1.77 mV at tt, ss_cold, ss_hot and ff_cold, which is 1.42, 1.36, 1.45 and 1.34 mV per
+volt of supply, within 4 % of each other.
+
+Attempt 8 tested whether the time of the decision sets the threshold. With D lengthened by 1 ns the
+threshold fell by 5 % at tt and ff_cold and did not move at ss_hot. `arming_late` prints the window
+of D (doc/tcomp.md section 3): on the smallest echo that arms, the decision comes within 0.08 ns of
+the delayed edge at every corner, but a longer D buys little, so the threshold is set by the trip.
+
+Attempt 9 therefore takes the trip from the supply. The pair is matched, and a resistor from vdd
+drives a current through the 4 k bias resistor of the reference gate, so the trip is a resistor
+ratio times vdd - vcm. The threshold over the noise then spans 4.6 to 6.0 at the four corners,
+against 3.4 to 10.3 before. The ten seeds at one corner still spread by about ±20 % (one sigma near
+10 %). Doubling the width and current of the pair, its loads and the second stage (attempt 9d)
+left that spread as it was, so it does not come from the threshold pair. One seed (sample 4) at
+ff_cold stays low in every variant. With a spread of 1.31 between corners and ±20 % over the seeds,
+the 4 to 7 window (1.75 to 1) cannot hold every seed at every corner, and the row stays in
+signoff/pending with the figures of the whole run.
