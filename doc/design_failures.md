@@ -334,3 +334,39 @@ and the arming bench about 190 s a run for 44 runs. Held for 200 ps, which is st
 the chain's 300 MHz, and with 15 ns runs, `noise_edges` costs 745, 530, 425 and 473 CPU seconds at
 tt, ss_cold, ss_hot and ff_cold (`signoff sim`, one corner each). The bisection now takes six runs
 over 100 nA to 3 uA, and each of its runs stops 1 ns after the corner's reference edge.
+
+## 48 Input clamp over its bound without the stacked pair
+
+Removing the stacked clamp pair at `in` let the 20 mA echo reach the vdd clamp sooner and cut the
+walk from 256 ps to 244 ps at tt (`walk` deck with the extracted biquad). At ss_hot the walk stayed
+at 261 ps and `in` rose 0.315 V above vdd, over the 0.3 V of `input_clamp`, because the single
+clamp device then carries the whole echo. The stacked pair was kept (doc/walk_attempts.md, A8).
+
+## 49 A faster front end made the middle echoes early
+
+With the input device at L 0.18 um, the crossing spread at the biquad output fell from 616 ps to
+513 ps at tt, but the walk rose to 286 ps at ss_cold and 259 ps at ff_cold. The later stages still
+pulled the 632 uA and 2 mA echoes early at ss_cold and ss_hot, and pulled 20 mA 240 ps early at
+ff_cold, where the comparator's 16 MHz input coupling droops while the post-amplifier output sits
+limited for about 4 ns. The change was not kept (doc/walk_attempts.md, A9 to A11).
+
+## 50 Larger threshold devices doubled the threshold
+
+Loads of 40/1 um and a second stage of 20/1 um, meant to lower the mismatch of the threshold pair,
+raised the threshold from 5.0 to 10.1 times the noise at tt (`arming`), because the decision on the
+second lobe came too slowly for the delayed edge. Twice the width at twice the current kept the
+speed but left the spread over the seeds as it was, so the matched pair at its first size was kept.
+
+## 51 Time step too small at ff_cold
+
+With the threshold pair, its loads and its second stage at twice the width and current, `function`
+at ff_cold stopped at 168 ns with a time step of 1.7e-24 s on the bench's 0.5 nH decoupling
+inductor. The pair at its first size runs the same deck to the end with no edge error, so that size
+was kept.
+
+## 52 The comparator rests high at ff_cold
+
+The first measurement of the window of D looked for a rising edge of the undelayed comparator
+output before each crossing. At ff_cold that output rests high before an echo near the threshold,
+so there is no rising edge and the measurement failed. The crossing is now the first falling edge
+after 3 ns, and the 20 mA lobe is counted from 0.5 ns when no rising edge comes before it.
