@@ -23,6 +23,8 @@ from meas import waveform  # noqa: E402
 ECHOES_A = [2e-6, 20e-6, 200e-6, 2e-3, 20e-3]
 CLAMPS_V = [0.6, 0.8, 1.0, 1.2, 1.4, None]
 R_IN = 375.0
+R_IN_LOWER = [300.0, 250.0]
+CLAMPS_LOWER_V = [0.8, 1.0, 1.2]
 C_CHIP = 1e-12
 PEAK_S = 10e-9
 FWHM_S = 2.5e-9
@@ -38,7 +40,7 @@ def gaussian(peak_a):
     return " ".join(points)
 
 
-def deck(peak_a, clamp_v):
+def deck(peak_a, clamp_v, r_in=R_IN):
     # clamp: 2 ohm above the clamp level, so the level holds within about 40 mV at 20 mA
     clamp = "" if clamp_v is None else f"bclamp in 0 i = v(in) > {clamp_v} ? (v(in) - {clamp_v}) / 2 : 0"
     w0 = 2 * math.pi * 220e6
@@ -46,7 +48,7 @@ def deck(peak_a, clamp_v):
 iapd 0 in pwl({gaussian(peak_a)})
 capd in 0 1p
 cchip in 0 {C_CHIP}
-rin in 0 {R_IN}
+rin in 0 {r_in}
 {clamp}
 lind in mid 250n
 rind mid vbl 8.7
@@ -68,8 +70,8 @@ wrdata wave.txt v(in) v(lp)
 """
 
 
-def crossing(folder, peak_a, clamp_v):
-    (folder / "deck.sp").write_text(deck(peak_a, clamp_v))
+def crossing(folder, peak_a, clamp_v, r_in=R_IN):
+    (folder / "deck.sp").write_text(deck(peak_a, clamp_v, r_in))
     subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, check=True)
     wave = waveform.read_wrdata(folder / "wave.txt", ["in", "lp"], stop=STOP_S)
     top_in, level_in = waveform.peak(wave["time"], wave["in"])
@@ -101,6 +103,14 @@ def main():
             label = "none" if clamp_v is None else f"{clamp_v:.1f}"
             print(f"{label:7}  {(large[0] - small[0]) * 1e12:13.0f}  {(large[1] - small[1]) * 1e12:16.0f}"
                   f"  {walk * 1e12:7.0f}  {walk_lp * 1e12:10.0f}")
+        print()
+        print("r_in_ohm  clamp_v  shift_20mA_ps  shift_20mA_lp_ps")
+        for r_in in R_IN_LOWER:
+            for clamp_v in CLAMPS_LOWER_V:
+                small = crossing(folder, 2e-6, clamp_v, r_in)
+                large = crossing(folder, 20e-3, clamp_v, r_in)
+                print(f"{r_in:8.0f}  {clamp_v:7.1f}  {(large[0] - small[0]) * 1e12:13.0f}"
+                      f"  {(large[1] - small[1]) * 1e12:16.0f}")
     finally:
         shutil.rmtree(folder, ignore_errors=True)
 

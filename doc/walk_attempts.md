@@ -116,14 +116,14 @@ the 632 uA to 2 mA echoes 100 ps to 190 ps early.
 
 ## 6 Bound at the input
 
-doc/walk_front/study.py solves the input node alone, with the bench network, a capacitance fitted to
-the 953 ps crossing of a small echo (1.7 pF), an ideal linear input resistance and an ideal clamp
-at a ceiling above the resting level. Its output is doc/walk_front/study.txt. Even this ideal input
-makes 20 mA cross 415 ps to 641 ps late with 380 ohm, and 300 ps to 524 ps late with 250 ohm, for
-0.8 V to 1.2 V of room. The `input_clamp` row allows `in` up to vdd + 0.3 V, which leaves 0.77 V of
-room at ss_cold, 0.84 V at ss_hot, 0.97 V at tt and 1.09 V at ff_cold above the resting levels of
-the present TIA (0.61, 0.54, 0.53 and 0.53 V). The bound is then about 660, 615, 540 and 460 ps at
-380 ohm, and the present TIA makes 20 mA 587 ps late at `in` at tt, within 50 ps of it.
+The clamp study (doc/clamp_study, ideal elements in ngspice) bounds what any circuit at `in` can do.
+With 375 ohm of input resistance and an ideal clamp 0.8 V to 1.2 V above the resting level, the
+20 mA echo crosses 591 ps to 381 ps late at the input, and with 250 ohm still 495 ps to 286 ps late
+(section 5 of the study). The `input_clamp` row allows `in` up to vdd + 0.3 V, which leaves 0.77 V
+of room at ss_cold, 0.84 V at ss_hot, 0.97 V at tt and 1.09 V at ff_cold above the resting levels
+of the present TIA (0.61, 0.54, 0.53 and 0.53 V in the `walk` runs). The present TIA makes 20 mA
+587 ps late at `in` at tt (TIA alone, hand run), against about 480 ps for the ideal clamp with the
+same room.
 
 No circuit at `in` can therefore bring the 20 mA lateness near the 190 ps aimed at, and the
 compensation in the later stages stays in the hundreds of picoseconds. Its pull depends on the

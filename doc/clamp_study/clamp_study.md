@@ -46,3 +46,12 @@ stages. A clamp that is too hard at medium echoes is worse than one that is soft
 input resistance rises once its output bottoms makes medium echoes early instead, so the transistor
 TIA uses a small single feedback device that takes over where the loop saturates and a stacked pair
 that clamps only the largest echoes.
+
+## 5 Lower input resistance
+
+The last table of `clamp_study.txt` repeats the 20 mA case with 300 ohm and 250 ohm of input
+resistance. A lower input resistance damps the resonator more, so the small echo crosses later,
+while the clamped echo crosses at nearly the same time, because the inductor current then builds
+from the clamp level alone. The shift at the input falls from 591 ps to 543 ps and 495 ps at a
+0.8 V clamp, and from 381 ps to 332 ps and 286 ps at 1.2 V. Even the lowest of these leaves the
+later stages a large share of the walk to take back.
