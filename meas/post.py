@@ -172,7 +172,16 @@ def frontend():
 # Small signal and noise
 # --------------------------------------------------------------------------
 
+TIA_LEVEL_SLACK = 0.02
+
+
 def ac():
+    found = re.search(r"tia_levels\s+(\S+)\s+(\S+)", (folder() / "run.log").read_text())
+    if not found:
+        raise MeasureError("the deck printed no TIA levels")
+    level_in, level_out = float(found[1]), float(found[2])
+    if abs(level_out - level_in) > TIA_LEVEL_SLACK:
+        raise MeasureError(f"the TIA rests at in {level_in:.3f} V and out {level_out:.3f} V, off its operating point")
     zt = waveform.read_wrdata(folder() / "ac_zt.txt", ["zt"])
     peak, corner = waveform.upper_corner(zt["time"], zt["zt"])
     noise = waveform.read_wrdata(folder() / "ac_noise.txt", ["onoise"])

@@ -147,3 +147,18 @@ def test_arming_log_with_seven_runs_fails():
 def test_garbled_arming_line_fails():
     with pytest.raises(MeasureError, match="garbled"):
         post.arming_runs("arming_run 1e-7 0.0\n")
+
+
+# --------------------------------------------------------------------------
+# TIA operating point in the ac deck
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("log, message", [
+    ("no levels here\n", "no TIA levels"),
+    ("tia_levels 0.50 0.85\n", "off its operating point"),
+])
+def test_ac_refuses_a_tia_off_its_operating_point(tmp_path, monkeypatch, log, message):
+    (tmp_path / "run.log").write_text(log)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match=message):
+        post.ac()
