@@ -129,3 +129,42 @@ The TIA load reference (`xmnd`) was also run from `vbg`, with the post-amplifier
 later and the walk at ss_cold rose from 226 ps to 258 ps (`walk` bench, schematic). The peak
 transimpedance spanned 13.3 kΩ to 23.5 kΩ with it and 13.2 kΩ to 23.8 kΩ without it, because the
 TIA transimpedance is set by its feedback resistor. The TIA load reference therefore stays on `vbn`.
+
+## 10 Biquad on the gm-tracking bias
+
+The biquad was also run from gm-tracking references, to flatten the chain gain. Two further
+outputs of this block fed it: an NMOS gate for the tails, taking three quarters of its current from
+the core and a quarter from the fixed `vbp`, and a PMOS gate with a 1:1 copy of that current for the
+loads, the CMFB tails and the common-mode reference. The drawn biquad was unchanged. On the core
+alone the tails fell to 91 µA at ff_cold and the walk there rose from 234 ps to 261 ps, so the fixed
+share was added. The change was not kept.
+
+The table compares the two, each figure from one `signoff sim` run at the corner on the schematic
+with the extracted biquad and no mismatch. The figures before are from the same benches, except the
+walk and the phase margins, which are from the CI run of the previous cut.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | before (tt, ss_cold, ss_hot, ff_cold) |
+|---|---|---|---|---|---|
+| `ac` zt_peak_kohm | 20.23 | 17.22 | 15.02 | 24.76 | 19.96, 20.13, 14.37, 24.75 |
+| `ac` noise_in_na | 84.9 | 78.9 | 106.0 | 71.2 | 85.6, 72.7, 109.2, 71.4 |
+| `arming` thr_over_noise, unequal pair | 5.96 | 8.36 | 10.59 | 3.56 | 6.23, 8.16, 10.28, 3.55 |
+| `walk` walk_pp_ps | 257.9 | 215.2 | 259.7 | 233.7 | 256, 248, 262, 234 |
+| `stab` cmfb_pm_deg | 50.4 | 52.9 | 62.4 | 48.3 | 55.8, 55.2, 66.1, 53.4 |
+| `biquad_stab` cmfb_pm_deg | 53.6 | 55.9 | 65.1 | 52.2 | 58.4, 60.1, 67.0, 51.5 |
+
+The peak transimpedance spread fell only from ± 26.5 % to ± 24.5 %, against ± 15 % aimed at. At
+ss_hot 1.4 times the biquad current raised its gain at the chain peak by only 8 %, and its gm2
+tails keep 55 mV of V_DS − V_DSAT there at 1.12 times the tt current, so the tails cannot rise
+enough. The post-amplifier gain follows `vbg` almost in proportion, but its follower tails keep
+only 62 mV at ss_hot. The core current at ss_cold is 0.68 times that at ff_cold, close to the square
+of the rppd sheet-resistance spread, and core devices of L 1 to 8 or a core in weak inversion raised
+the ratio of ss_hot to ff_cold current by at most 4 %. With 1.35 pF on each new gate the `startup`
+run stopped at ff_cold on a time step too small at `ibias`, and 5.4 pF cost up to 5.4 degrees of
+CMFB margin. No row moved from missed to met, so the biquad stays on `vbn` and `vbp`. The arming
+row, which the flat gain was meant to serve, takes its trip from the supply instead
+(doc/arming_attempts.md, attempt 9).
+
+The CMFB reference-side pair of the biquad (`xb1`, `xb2`) keeps 43 mV and 26 mV of V_DS − V_DSAT at
+ss_hot on `vbn` and `vbp` (`.op` of the channel, schematic biquad), under the 50 mV kept elsewhere.
+Both loops still hold the output common mode at 0.68 V there. It is listed in signoff/pending,
+because the cell is drawn.
