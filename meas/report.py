@@ -4,7 +4,7 @@
 # --------------------------------------------------------------------------
 """python3 -m meas.report typical LOG | corners LOG... | mismatch RUN... | results CSV | window SPEC...,
 where LOG is a post.log of meas.post walk, RUN a signoff sim --out folder of the walk bench with its
-seeds, CSV the spec/values.csv of a whole signoff run, and SPEC the spec folder of a signoff run
+seeds, CSV the spec/values.csv of a whole signoff run, and SPEC the spec folders of signoff runs
 that holds the arming_late and walk benches."""
 
 import csv
@@ -142,27 +142,27 @@ def posted(path):
 
 def window(folders):
     """Window of D at each corner: the decision on an echo at the threshold, and the 20 mA lobe."""
+    logs = {}
+    for folder in folders:
+        for bench in ("arming_late", "walk"):
+            for log in Path(folder).glob(f"{bench}/*/post.log"):
+                if "_sample_" not in log.parent.name:
+                    logs.setdefault(log.parent.name, {})[bench] = log
+    if not logs:
+        raise SystemExit(f"{', '.join(map(str, folders))}: no post.log of arming_late or walk")
     print("| corner | D (ns) | decision at the threshold (ns) | D after the decision (ns) "
           "| first lobe of 20 mA (ns) | D at 20 mA (ns) |")
     print("|---|---|---|---|---|---|")
-    for folder in folders:
-        folder = Path(folder)
-        corners = sorted({log.parent.name for bench in ("arming_late", "walk")
-                          for log in (folder / bench).glob("*/post.log") if "_sample_" not in log.parent.name})
-        if not corners:
-            raise SystemExit(f"{folder}: no post.log of arming_late or walk")
-        for corner in corners:
-            late = folder / "arming_late" / corner / "post.log"
-            walk = folder / "walk" / corner / "post.log"
-            if not late.is_file() or not walk.is_file():
-                raise SystemExit(f"{folder}: arming_late or walk has no post.log at {corner}")
-            first, second = posted(late), posted(walk)
-            needed = [(first, "d_ns"), (first, "decision_ns"), (first, "d_after_decision_ns"),
-                      (second, "lobe_20m_ns"), (second, "d_20m_ns")]
-            if missing := [name for found, name in needed if name not in found]:
-                raise SystemExit(f"{folder} at {corner}: no {', '.join(missing)}")
-            cells = " | ".join(f"{found[name]:.2f}" for found, name in needed)
-            print(f"| {corner} | {cells} |")
+    for corner in sorted(logs):
+        if set(logs[corner]) != {"arming_late", "walk"}:
+            raise SystemExit(f"arming_late or walk has no post.log at {corner}")
+        first, second = posted(logs[corner]["arming_late"]), posted(logs[corner]["walk"])
+        needed = [(first, "d_ns"), (first, "decision_ns"), (first, "d_after_decision_ns"),
+                  (second, "lobe_20m_ns"), (second, "d_20m_ns")]
+        if missing := [name for found, name in needed if name not in found]:
+            raise SystemExit(f"{corner}: no {', '.join(missing)}")
+        cells = " | ".join(f"{found[name]:.2f}" for found, name in needed)
+        print(f"| {corner} | {cells} |")
 
 
 def main(argv):
