@@ -5,7 +5,7 @@
 """python3 -m meas.report typical LOG | corners LOG... | mismatch RUN... | results CSV | window SPEC...,
 where LOG is a post.log of meas.post walk, RUN a signoff sim --out folder of the walk bench with its
 seeds, CSV the spec/values.csv of a whole signoff run, and SPEC the spec folders of signoff runs
-that holds the arming_late and walk benches."""
+that hold the arming_late and walk benches."""
 
 import csv
 
