@@ -63,7 +63,7 @@ model datasheet:
 
 # The channel benches take the extracted biquad once signoff/bazxing.toml gives
 # it a layout key, and the schematic until then.
-# Walk with ten mismatch seeds at every corner, about 5,000 CPU seconds, so it
+# Walk with ten mismatch seeds at every corner, about 7,400 CPU seconds, so it
 # runs outside CI and its record is doc/walk_mismatch.md.
 walk-mismatch: rtl build/extracted/biquad_merged.spice
 	@mkdir -p build/walk_mismatch
