@@ -137,16 +137,18 @@ another run is named. README section 1 names the run.
    * - R13
      - Arming threshold moves with the corner, and its seeds were drawn at tt only
      - high
-     - Seeds at every corner in the lock, arming gain on a bias whose gm tracks the load resistors
-     - ``arming`` with ten seeds at every corner. Not met: seeds span 5.03 to 6.92 times the noise at tt, 6.93 to 9.05 at ss_cold, 8.76 to 11.39 at ss_hot and 2.72 to 4.16 at ff_cold, so the row stays in
-       signoff/pending (design failure note 44, doc/arming_attempts.md)
+     - Seeds at every corner in the lock, arming gain on a bias whose gm tracks the load resistors,
+       and a trip that follows the supply (attempt 9 of doc/arming_attempts.md)
+     - ``arming`` with ten seeds at every corner. Not met: see README section 1 for the seeds at
+       each corner. The corners now span 1.31 to 1 against 3 to 1 before, and one seed falls under
+       4 at tt and ff_cold, so the row stays in signoff/pending
    * - R14
      - Arming trip comparable to the pair's offset
      - high
-     - Unequal pair of 40 um and 80 um with diode loads, no positive feedback, a trip near
-       n U_T ln 2 (about 25 mV at tt) against about 1.5 mV of offset sigma
-     - ``arming`` seeds: the spread at one corner is at most about 15 % of the nominal, far
-       less than the spread between corners
+     - Matched pair of 60 um with diode loads and no positive feedback. Its reference gate is
+       lifted by a resistor from vdd, a trip of about 20 mV at tt
+     - ``arming`` seeds: about 10 % sigma at one corner, about 2 mV at the pair. Doubling the pair, its loads and its
+       second stage left that spread as it was (attempt 9d), so it does not come from the pair
    * - R15
      - Timing comparator offset of 1.65 mV sigma breaks walk under mismatch
      - high
@@ -164,20 +166,25 @@ another run is named. README section 1 names the run.
    * - R17
      - Walk rests on a cancellation in the post-amplifier
      - high
-     - Not fixed at ``in``. The front end still makes 20 mA late (``frontend``)
-     - ``walk``: 256, 248, 262 and 234 ps. Missed at tt and ss_hot, listed in signoff/pending
+     - Four attempts at ``in`` (doc/walk_attempts.md, A8 to A11), none kept. The clamp study
+       bounds the 20 mA lateness at ``in`` at 286 ps to 591 ps for any input circuit within the
+       allowed swing, so the compensation stays large
+     - ``walk``: missed at tt and ss_hot (README section 1), listed in signoff/pending
    * - R18
      - Transimpedance spread of 2.6 to 1
      - medium
      - gm-tracking bias for the post-amplifier and the arming gain stages
-     - ``ac``: 19.96, 20.13, 14.37 and 24.74 kohm peak transimpedance. The spread is now 1.7 to 1, against ± 15 % planned, because the biquad
-       stays on a fixed current (doc/bias.md)
+     - ``ac``: 19.96, 20.13, 14.37 and 24.74 kohm peak transimpedance. The spread is now 1.7 to 1,
+       against ± 15 % planned. The biquad on a gm-tracking bias gave ± 24.5 % and was not kept
+       (doc/bias.md section 10). Listed as ``flat_gain`` in signoff/pending
    * - R19
      - Window of the delay D
      - medium
      - D from a ramp of rppd and cap_cmim, about 2.5 ns at tt
-     - ``function``, ``late_edges`` and ``noise_edges`` at every corner judge edges against the
-       corner's own crossing plus D: ``function`` gives 0 edge errors and ``late_edges`` 0 at every corner
+     - ``arming_late`` and ``walk`` print D, the decision on the smallest echo that arms and the
+       first lobe of 20 mA at every corner (doc/tcomp.md section 4) and crossed corner
+       (doc/crossed_corners.md section 4). The decision meets D within 0.2 ns at every corner,
+       because the threshold is where it does, and the 20 mA lobe outlasts D by at least 2.5 ns
    * - R20
      - Results tables that hide corners
      - medium
@@ -192,9 +199,10 @@ another run is named. README section 1 names the run.
    * - R22
      - A trip that rises with temperature fails unless the chain gain is flat
      - high
-     - Partly. The post-amplifier and the arming gain follow gm R, the biquad does not
-     - ``ac`` and ``arming``. The noise at the comparator input moves only 1.42 to 1.72 mV over
-       the corners, so the trip that goes with temperature does not follow it (note 44)
+     - The trip no longer goes with temperature. The noise at the comparator input follows the
+       supply within 4 % over the corners, so the trip follows the supply (attempt 9)
+     - ``arming`` at every corner with its seeds (README section 1), ``arming_late`` for the
+       noise at the comparator input
    * - R23
      - The late-edge window flags correct edges once D is added
      - high
@@ -206,6 +214,7 @@ another run is named. README section 1 names the run.
      - medium
      - The walk deck keeps all nine levels, shortened to 14 ns a level
      - ``walk`` nominal in CI, ``make walk-mismatch`` with ten seeds at every corner
+       (doc/walk_mismatch.md), about 7,400 CPU seconds and therefore outside CI
    * - R25
      - The walk budget did not add up
      - medium
