@@ -9,18 +9,18 @@ missing here gave no value in that run.
 |---|---|---|---|---|---|
 | function_typical | edges | 0 |  |  |  |
 | function | edges | 0 | 0 | 0 | 0 |
-| walk | ps | 255.6 | 247.6 | 262.4 | 233.5 |
-| noise | nA rms | 85.58 | 72.68 | 109.2 | 71.42 |
-| bandwidth | MHz | 290.6 | 285 | 283.7 | 304.5 |
-| arming | x noise | seeds (5.033 to 6.919) | seeds (6.926 to 9.051) | seeds (8.763 to 11.39) | seeds (2.718 to 4.163) |
-| precision | ps rms | 93.64 | 92.05 | 92.37 | 93.39 |
-| double_echo | ps | 15.31 | 0.6881 | 32.79 | 18.68 |
-| power | mW | 17.42 |  |  |  |
-| tia_stability | deg | 96.77 | 96.14 | 98.26 | 95.23 |
-| cmfb_stability | deg | 55.77 | 55.17 | 66.07 | 53.38 |
+| walk | ps | 255.7 | 247.3 | 263.1 | 233.7 |
+| noise | nA rms | 85.6 | 72.71 | 109.2 | 71.34 |
+| bandwidth | MHz | 290.6 | 285 | 283.7 | 304.2 |
+| arming | x noise | seeds (3.695 to 5.625) | seeds (4.36 to 6.984) | seeds (4.669 to 6.994) | seeds (3.393 to 5.169) |
+| precision | ps rms | 93.66 | 92.2 | 92.37 | 93.49 |
+| double_echo | ps | 15.17 | 0.6114 | 32.74 | 18.97 |
+| power | mW | 17.45 |  |  |  |
+| tia_stability | deg | 96.77 | 96.13 | 98.25 | 95.27 |
+| cmfb_stability | deg | 55.76 | 55.1 | 66.05 | 53.36 |
 | startup | nodes | 0 | 0 | 0 | 0 |
-| walk_typical_150 | ps | 255.6 |  |  |  |
-| false_arming | per us | 1.25 | 0.01854 | 4.512e-05 | 52.44 |
+| walk_typical_150 | ps | 255.7 |  |  |  |
+| false_arming | per us | 7.413 | 1.405 | 1.041 | 17.87 |
 | late_edges | edges | 0 | 0 | 0 | 0 |
 | noise_edges | edges | 0 | 0 | 0 | 0 |
 | frontend_walk | ps | 616.5 | 503.7 | 625.3 | 612.4 |
