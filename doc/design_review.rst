@@ -162,7 +162,9 @@ another run is named. README section 1 names the run.
      - Arming on the second lobe through a 120 MHz coupling and a 150 MHz low-pass, tout delayed by D
      - doc/arming_filter (study on ``precision`` runs) and ``arming_late``, which prints the Rice
        estimate and the ideal-filter bound at every corner. The project's row ``false_arming``
-       is met at ss_cold (0.019 per us) and ss_hot, and missed at tt (1.25 per us) and ff_cold (52 per us)
+       is missed at every corner (7.4, 1.4, 1.0 and 17.9 per us), and the ideal filter gives 11.3,
+       0.82, 0.61 and 28.7 per us at the same thresholds, so the row and the arming window of 4 to 7
+       times the noise cannot both be met
    * - R17
      - Walk rests on a cancellation in the post-amplifier
      - high

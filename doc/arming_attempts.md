@@ -49,6 +49,17 @@ The whole run with attempt 5, the extracted biquad and D of about 2.5 ns gives t
 | ss_hot | 8.76 to 11.39 | 109.2 |
 | ff_cold | 2.72 to 4.16 | 71.4 |
 
+The whole run with attempt 9a gives the table below (`signoff run signoff/bazxing.toml` in
+.ci/run on a clean clone of commit ade834a, ten seeds at each corner, schematic with the extracted
+biquad).
+
+| corner | seeds, least to most | seeds outside 4 to 7 | input noise (nA) |
+|---|---|---|---|
+| tt | 3.69 to 5.63 | 1 (seed 4) | 85.6 |
+| ss_cold | 4.36 to 6.98 | 0 | 72.7 |
+| ss_hot | 4.67 to 6.99 | 0 | 109.2 |
+| ff_cold | 3.39 to 5.17 | 1 (seed 4) | 71.3 |
+
 ## Analysis
 
 Within one corner the ten seeds of attempt 5 stayed within about 15 % of each other, so the pair's
