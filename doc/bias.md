@@ -141,16 +141,17 @@ share was added. The change was not kept.
 
 The table compares the two, each figure from one `signoff sim` run at the corner on the schematic
 with the extracted biquad and no mismatch. The figures before are from the same benches, except the
-walk and the phase margins, which are from the CI run of the previous cut.
+walk and the phase margins, which are from the CI run of commit ade834a (README section 1), whose
+bias and biquad are those the trial started from.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | before (tt, ss_cold, ss_hot, ff_cold) |
 |---|---|---|---|---|---|
 | `ac` zt_peak_kohm | 20.23 | 17.22 | 15.02 | 24.76 | 19.96, 20.13, 14.37, 24.75 |
 | `ac` noise_in_na | 84.9 | 78.9 | 106.0 | 71.2 | 85.6, 72.7, 109.2, 71.4 |
 | `arming` thr_over_noise, unequal pair | 5.96 | 8.36 | 10.59 | 3.56 | 6.23, 8.16, 10.28, 3.55 |
-| `walk` walk_pp_ps | 257.9 | 215.2 | 259.7 | 233.7 | 256, 248, 262, 234 |
+| `walk` walk_pp_ps | 257.9 | 215.2 | 259.7 | 233.7 | 256, 247, 263, 234 |
 | `stab` cmfb_pm_deg | 50.4 | 52.9 | 62.4 | 48.3 | 55.8, 55.2, 66.1, 53.4 |
-| `biquad_stab` cmfb_pm_deg | 53.6 | 55.9 | 65.1 | 52.2 | 58.4, 60.1, 67.0, 51.5 |
+| `biquad_stab` cmfb_pm_deg | 53.6 | 55.9 | 65.1 | 52.2 | 60.0, 63.5, 71.2, 52.4 |
 
 The peak transimpedance spread fell only from ± 26.5 % to ± 24.5 %, against ± 15 % aimed at. At
 ss_hot 1.4 times the biquad current raised its gain at the chain peak by only 8 %, and its gm2
@@ -159,8 +160,9 @@ enough. The post-amplifier gain follows `vbg` almost in proportion, but its foll
 only 62 mV at ss_hot. The core current at ss_cold is 0.68 times that at ff_cold, close to the square
 of the rppd sheet-resistance spread, and core devices of L 1 to 8 or a core in weak inversion raised
 the ratio of ss_hot to ff_cold current by at most 4 %. With 1.35 pF on each new gate the `startup`
-run stopped at ff_cold on a time step too small at `ibias`, and 5.4 pF cost up to 5.4 degrees of
-CMFB margin. No row moved from missed to met, so the biquad stays on `vbn` and `vbp`. The arming
+run stopped at ff_cold on a time step too small at `ibias`, and with 5.4 pF the CMFB margin in `stab` fell by up to
+5.4 degrees. The trial's `biquad_stab` deck took its bias from this block instead of ideal sources,
+so that column compares two decks. No row moved from missed to met, so the biquad stays on `vbn` and `vbp`. The arming
 row, which the flat gain was meant to serve, takes its trip from the supply instead
 (doc/arming_attempts.md, attempt 9).
 
