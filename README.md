@@ -18,21 +18,23 @@ after its first lobe is the timing point whatever the amplitude. The channel run
 
 The tables below give each row at every corner, with the nominal figure and, where seeds run, the
 range over the ten seeds. They come from the whole `signoff run signoff/bazxing.toml` of this cut
-(.ci/run on a clean clone of commit d05ab8a, 10,336 CPU seconds and 27 minutes on 8 cores): every block is schematic with estimated wire loads except the biquad, which is drawn
-and simulated extracted with its fingers merged. The model and the logic rows are not built yet.
+(.ci/run on a clean clone of commit ade834a, 9,075 CPU seconds for the tests and sign-off and 25
+minutes on 8 cores). Every block is schematic with estimated wire loads except the biquad, which is
+drawn and simulated extracted with its fingers merged. The model and the logic rows are not built
+yet.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
 | function (edge errors) | 0 | 0 | 0 | 0 | 0 | met |
-| walk, 2 uA to 20 mA | at most 250 ps | 256 ps | 248 ps | 262 ps | 234 ps | missed, listed in signoff/pending |
-| input noise (estimate) | at most 130 nA | 85.6 nA | 72.7 nA | 109.2 nA | 71.4 nA | met |
-| upper -3 dB frequency | 200 to 350 MHz | 291 MHz | 285 MHz | 284 MHz | 305 MHz | met |
-| arming threshold over noise, ten seeds | 4 to 7 | 5.03 to 6.92 | 6.93 to 9.05 | 8.76 to 11.39 | 2.72 to 4.16 | missed, listed in signoff/pending |
-| precision at SNR 12 (estimate) | at most 120 ps | 93.6 ps | 92.1 ps | 92.4 ps | 93.4 ps | met |
-| 10 uA echo 100 ns after 20 mA | at most 100 ps | 15.3 ps | 0.7 ps | 32.8 ps | 18.7 ps | met |
-| power | at most 25 mW | 17.4 mW | | | | met |
-| TIA phase margin, both crossings | at least 45 deg | 96.8 | 96.1 | 98.3 | 95.2 | met |
-| CMFB phase margin | at least 45 deg | 55.8 | 55.2 | 66.1 | 53.4 | met |
+| walk, 2 uA to 20 mA | at most 250 ps | 256 ps | 247 ps | 263 ps | 234 ps | missed, listed in signoff/pending |
+| input noise (estimate) | at most 130 nA | 85.6 nA | 72.7 nA | 109.2 nA | 71.3 nA | met |
+| upper -3 dB frequency | 200 to 350 MHz | 291 MHz | 285 MHz | 284 MHz | 304 MHz | met |
+| arming threshold over noise, ten seeds | 4 to 7 | 3.69 to 5.63 | 4.36 to 6.98 | 4.67 to 6.99 | 3.39 to 5.17 | missed by seed 4 at tt and ff_cold, listed in signoff/pending |
+| precision at SNR 12 (estimate) | at most 120 ps | 93.7 ps | 92.2 ps | 92.4 ps | 93.5 ps | met |
+| 10 uA echo 100 ns after 20 mA | at most 100 ps | 15.2 ps | 0.6 ps | 32.7 ps | 19.0 ps | met |
+| power | at most 25 mW | 17.5 mW | | | | met |
+| TIA phase margin, both crossings | at least 45 deg | 96.8 | 96.1 | 98.3 | 95.3 | met |
+| CMFB phase margin | at least 45 deg | 55.8 | 55.1 | 66.1 | 53.4 | met |
 | start-up, nodes off their operating point | 0 | 0 | 0 | 0 | 0 | met |
 | model against transistor walk | at most 40 ps | | | | | not built |
 
@@ -40,16 +42,20 @@ The project adds rows of its own, which the same run holds.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
-| false arming, Rice estimate at the threshold pair | at most 0.1 per us | 1.25 | 0.0185 | 4.51e-05 | 52.4 | missed, listed in signoff/pending |
+| false arming, Rice estimate at the threshold pair | at most 0.1 per us | 7.41 | 1.41 | 1.04 | 17.9 | missed, listed in signoff/pending |
 | late `tout` edges, echoes of 1 to 2 times the threshold | 0 | 0 | 0 | 0 | 0 | met |
 | early `tout` edges with input noise, ten seeds each | 0 | 0 | 0 | 0 | 0 | met |
 | `in` above vdd for a 20 mA echo | at most 0.3 V | 0.223 V | 0.265 V | 0.286 V | 0.054 V | met |
 
+In `noise_edges` the echo of twice the nominal threshold gave no edge in 1, 2, 2 and 0 of its ten
+noise records at tt, ss_cold, ss_hot and ff_cold. The row counts only early edges, and a missing
+edge is the outcome that the architecture allows near the threshold.
+
 Everything that is missed or not built is listed in signoff/pending, which CI prints. doc/results.md
 gives every row at every corner as generated from the same run. The drawn biquad is signed off on its own
 in `signoff run signoff/biquad.toml`: zero DRC errors, an LVS match, 2088 fF of extracted wiring and
-a CMFB phase margin of 58.4, 60.1, 67.0 and 51.5 degrees at tt, ss_cold, ss_hot and ff_cold
-(`biquad_stab`, extracted), with the planted capacitor fault caught by LVS.
+a CMFB phase margin of 60.0, 63.5, 71.2 and 52.4 degrees at tt, ss_cold, ss_hot and ff_cold
+(`biquad_stab`, extracted, same CI run), with the planted capacitor fault caught by LVS.
 
 ## 2 Use
 
@@ -92,7 +98,7 @@ device. The table gives each block with its own result note where it has one.
 | `biquad` | fully differential gm-C low-pass, degenerated pairs, two CMFB loops, cap_cmim input coupling, drawn | doc/biquad_layout.png |
 | `postamp` | 70 MHz input coupling, two resistor-load pairs on the gm-tracking bias, output followers | doc/bias.md |
 | `tcomp` | timing comparator of four limiting stages with couplings ahead of stages 2, 3 and 4, buffer, and the delay D as a ramp of rppd and cap_cmim | doc/tcomp.md |
-| `acomp` | arming path (120 MHz coupling, three gain stages on the gm-tracking bias, 150 MHz low-pass, unequal pair with diode loads), arming and output latches, `tout` driver | doc/arming_attempts.md |
+| `acomp` | arming path (120 MHz coupling, three gain stages on the gm-tracking bias, 150 MHz low-pass, matched pair with diode loads and a trip from the supply), arming and output latches, `tout` driver | doc/arming_attempts.md |
 | `bias` | fixed references `vbn` and `vbp` from the 100 uA `ibias`, and the gm-tracking reference `vbg` with its start-up | doc/bias.md |
 | `bazxing` | top level with ports `in`, `vbl`, `ibias`, `rearm`, `tout`, `armed`, `vdd`, `vss` | |
 
@@ -110,11 +116,13 @@ Each failure met on the way has a short note in doc/design_failures.md. The walk
 attempts are in doc/walk_attempts.md and doc/arming_attempts.md.
 
 - The clamp study (doc/clamp_study) bounds the large-echo walk. With the input allowed 0.8 V to
-  0.9 V above its DC level, an ideal clamp makes a 20 mA echo 450 ps to 590 ps late (clamp study,
-  ideal model), so the walk row can be met only if the later stages pull large echoes back. The TIA
-  and biquad still make 20 mA 500 ps to 630 ps late (`frontend`, CI run, schematic with the biquad
-  extracted), and the walk rests on
-  the post-amplifier's 70 MHz high-pass.
+  1.2 V above its DC level, an ideal clamp makes a 20 mA echo 381 ps to 591 ps late at 375 ohm of
+  input resistance, and still 286 ps to 495 ps late at 250 ohm (clamp study, ideal model). The TIA
+  and biquad make 20 mA 500 ps to 630 ps late (`frontend`, CI run, schematic with the biquad
+  extracted), and the walk rests on the later stages pulling large echoes back. Four attempts at
+  `in` were made (doc/walk_attempts.md, A8 to A11). The best cut the front-end spread at tt from
+  616 ps to 513 ps, but the pull of the post-amplifier and of the comparator's input coupling then
+  made the middle echoes early at ss_cold and 20 mA early at ff_cold, so none was kept.
 - The arming decision moved to the second lobe, about twice the first. A CR-RC near 100 to 150 MHz
   on it reaches 89 % of the signal-to-noise ratio of a filter matched to the echo, against 40 % for
   the first lobe (doc/arming_filter, `precision` runs of the CI run at every corner, schematic with
@@ -122,10 +130,19 @@ attempts are in doc/walk_attempts.md and doc/arming_attempts.md.
   the latches delayed by D, a ramp time of rppd and cap_cmim, so that the decision comes first.
 - Every edge is judged against its own corner: the bisection and `late_edges` against a reference
   2 uA echo of the same run, `function` and `echo` against the delayed comparator edge of each echo.
-- The arming threshold stays within about 15 % over the ten seeds at one corner, but moves by two to
-  one between corners (`arming`, CI run, schematic with the biquad extracted). The trip of the unequal pair goes with absolute temperature as planned, while
-  the noise at the comparator input hardly moves, because the chain gain is not flat: the biquad
-  still runs on a fixed current (design failure note 44).
+- The arming trip now follows the supply. The noise at the comparator input moves with vdd within 4
+  % over the corners (1.71, 1.46, 1.57 and 1.77 mV, `arming_late`, CI run), while the trip of the
+  former unequal pair went with absolute temperature and spread the threshold from 3.4 to 10.3 times
+  the noise. A matched pair whose reference gate is lifted by a resistor from vdd spans 4.6 to 6.0
+  at the four corners (`arming` at each corner without seeds), and 38 of the 40 seeds of the CI run
+  fall inside 4 to 7. The seeds still spread by about 20 %, and doubling the pair did not narrow
+  that, so its source lies outside the pair (doc/arming_attempts.md, attempt 9). The false-arming
+  row stays missed, because even a filter matched to the echo would need about 7 times the noise for
+  0.1 per us. Running the biquad from the gm-tracking bias flattened the chain gain only from ± 26.5
+  % to ± 24.5 % and was not kept (doc/bias.md section 10).
+- The window of D is printed by `arming_late` and `walk` at every corner: the decision on an echo at
+  the threshold meets D within 0.2 ns, and the first lobe of 20 mA outlasts D by more than 3 ns
+  (doc/tcomp.md section 4.1, and the crossed corners in doc/crossed_corners.md).
 - The timing comparator's offset fell from 1.65 mV to at most 0.20 mV sigma with couplings ahead of
   its later stages (`tcomp_offset` block bench, seeds 1 to 10, schematic). Couplings of 16 MHz there drooped under a 20 mA echo and made it cross 400 ps
   early at ff_cold, so they sit at 4 MHz.
