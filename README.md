@@ -132,7 +132,7 @@ attempts are in doc/walk_attempts.md and doc/arming_attempts.md.
   2 uA echo of the same run, `function` and `echo` against the delayed comparator edge of each echo.
 - The arming trip now follows the supply. The noise at the comparator input moves with vdd within 4
   % over the corners (1.71, 1.46, 1.57 and 1.77 mV, `arming_late`, CI run), while the trip of the
-  former unequal pair went with absolute temperature and spread the threshold from 3.4 to 10.3 times
+  former unequal pair went with absolute temperature and spread the threshold from 3.5 to 10.3 times
   the noise. A matched pair whose reference gate is lifted by a resistor from vdd spans 4.6 to 6.0
   at the four corners (`arming` at each corner without seeds), and 38 of the 40 seeds of the CI run
   fall inside 4 to 7. The seeds still spread by about 20 %, and doubling the pair did not narrow

@@ -79,7 +79,7 @@ the delayed edge at every corner, but a longer D buys little, so the threshold i
 Attempt 9 therefore takes the trip from the supply. The pair is matched, and a resistor from vdd
 drives a current through the 4 k bias resistor of the reference gate, so the trip is a resistor
 ratio times vdd - vcm. The threshold over the noise then spans 4.6 to 6.0 at the four corners,
-against 3.4 to 10.3 before. The ten seeds at one corner still spread by about ±20 % (one sigma near
+against 3.5 to 10.3 before. The ten seeds at one corner still spread by about ±20 % (one sigma near
 10 %). Doubling the width and current of the pair, its loads and the second stage (attempt 9d)
 left that spread as it was, so it does not come from the threshold pair. Seed 4 is the lowest at every corner and in every variant. With a spread of 1.31 between corners and ±20 % over the seeds,
 the 4 to 7 window (1.75 to 1) cannot hold every seed at every corner, and the row stays in
