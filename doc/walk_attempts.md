@@ -111,8 +111,9 @@ ss_cold and ss_hot, and pulls 20 mA 240 ps early at ff_cold. Probes of A9 and A1
 (crossings of the biquad and post-amplifier outputs and of the undelayed comparator output) show
 where the pull comes from. At ff_cold the comparator moves the 20 mA crossing 510 ps earlier than
 that of 2 uA, against 155 ps at tt, because its 16 MHz input coupling droops while the
-post-amplifier output sits limited near 470 mV for about 4 ns. At ss_hot the post-amplifier pulls
-the 632 uA to 2 mA echoes 100 ps to 190 ps early.
+post-amplifier output sits limited near 470 mV for about 4 ns. At ss_hot (A10) the 632 uA and 2 mA echoes
+cross 110 ps and 190 ps earlier at the post-amplifier output than at its input, against 20 ps for
+2 uA.
 
 ## 6 Bound at the input
 
