@@ -34,10 +34,10 @@ marks runs of the arming path alone driven with the echo shape taken at the comp
 | 7 | no low-pass, and a CMOS stage with a higher trip | block, four corners | static trip at the comparator input 3.4, 3.6, 5.2 and 2.1 mV, against 4.5, 4.9, 7.1 and 2.7 mV | no, the spread between corners stayed |
 | 8 | D about 3.5 ns (xca and xcb 12 um) | `arming_late`, tt, ss_hot, ff_cold, schematic | threshold 506, 1122 and 240 nA, against 533, 1122 and 253 nA with D of 2.5 ns | no, the threshold is set by the trip and not by the time of the decision |
 | 9 | equal pair of 60 um, and the reference gate lifted by a resistor from vdd through its 4 k bias, so that the trip follows vdd | `arming`, tt, ss_cold, ss_hot, ff_cold, schematic | 53 k: 6.93, 7.74, 7.88, 6.73. 75 k: 5.60, 6.60, 6.72, 5.16. 86 k: 5.04, 5.93, 6.04, 4.63 | yes |
-| 9a | 9 at 86 k with ten seeds | `arming`, four corners, seeds 1 to 10 | tt 3.69 to 5.62, ss_cold 4.36 to 6.98, ss_hot 4.67 to 6.99, ff_cold 3.39 to 5.17 (seed 4 under 4 at tt and ff_cold) | yes |
-| 9b | 9 with resistor loads of 12 k on the pair | `arming`, ss_hot and ff_cold | 8.77 and 3.67 | no, the spread between corners came back |
-| 9c | 9 with loads of 40/1 um and a second stage of 20/1 um at the same current | `arming`, four corners | 10.1, 11.9, 13.4, 9.2 | no, the slower decision doubled the threshold |
-| 9d | 9 with the pair, its loads and the second stage at twice the width and current, and 92 k | `arming`, ss_hot and ff_cold, seeds 1 to 10 | ss_hot 4.92 to 6.99, ff_cold 3.56 to 5.43 (one seed under 4) | no, `function` at ff_cold stopped on a too small time step at 168 ns |
+| 9a | 9 at 86 k with ten seeds | `arming`, four corners, seeds 1 to 10, schematic | tt 3.69 to 5.62, ss_cold 4.36 to 6.98, ss_hot 4.67 to 6.99, ff_cold 3.39 to 5.17 (seed 4 under 4 at tt and ff_cold) | yes |
+| 9b | 9 with resistor loads of 12 k on the pair | `arming`, ss_hot and ff_cold, schematic | 8.77 and 3.67 | no, the spread between corners came back |
+| 9c | 9 with loads of 40/1 um and a second stage of 20/1 um at the same current | `arming`, four corners, schematic | 10.1, 11.9, 13.4, 9.2 | no, the slower decision doubled the threshold |
+| 9d | 9 with the pair, its loads and the second stage at twice the width and current, and 92 k | `arming`, ss_hot and ff_cold, seeds 1 to 10, schematic | ss_hot 4.92 to 6.99, ff_cold 3.56 to 5.43 (one seed under 4) | no, `function` at ff_cold stopped on a too small time step at 168 ns |
 
 The whole run with attempt 5, the extracted biquad and D of about 2.5 ns gives the table below
 (`signoff run signoff/bazxing.toml` in .ci/run on a clean clone, ten seeds at each corner).
@@ -67,7 +67,8 @@ trip was well clear of its offset (R14). The spread between corners was the prob
 the arming path (attempt 7) showed that the trip of the unequal pair went with absolute temperature,
 as planned, from 0.74 of its tt value at ff_cold to 1.31 at ss_hot, while the noise at the
 comparator input moved only from 1.42 mV to 1.72 mV, because the chain gain is not flat (14.4 kohm
-to 24.7 kohm, `ac`). That noise follows vdd instead. `arming_late` at the four corners gives 1.71,
+to 24.7 kohm, `ac`). That noise follows vdd instead. `arming_late` at the four corners (CI run of commit ade834a, schematic with the extracted biquad)
+gives 1.71,
 1.46, 1.57 and 1.77 mV at tt, ss_cold, ss_hot and ff_cold, which is 1.42, 1.36, 1.45 and 1.34 mV per
 volt of supply, within 4 % of each other.
 

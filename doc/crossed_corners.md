@@ -21,10 +21,10 @@ were run at the same three corners with its block bench (doc/tcomp.md, before D 
 
 ## 2 Results
 
-The table gives each figure against the limit of its locked row. All figures are from the runs
-above (schematic, extracted biquad). The `function`, `walk` and `arming` rows were run again on the
-cut whose arming trip follows the supply, and the others come from the cut before it, whose cells
-are the same apart from the arming pair.
+The table gives each figure against the limit of its locked row. All figures are from the runs above
+(schematic, extracted biquad). The `function`, `walk`, `arming` and `startup` rows were run again on
+the cut whose arming trip follows the supply (`startup` at ff_hot_low and ff_passive_slow), and the
+others come from the cut before it, whose cells are the same apart from the arming pair.
 
 | figure | limit | ff_hot_low | ss_passive_fast | ff_passive_slow |
 |---|---|---|---|---|
@@ -37,7 +37,7 @@ are the same apart from the arming pair.
 | `arming` threshold over noise, nominal | 4 to 7 | 6.90 | 10.47 | 2.63 |
 | `stab` TIA margin (deg) | at least 45 | 97.8 | 92.8 | 98.7 |
 | `stab` CMFB margin (deg) | at least 45 | 62.1 | 54.8 | 52.4 |
-| `startup` nodes off their range | 0 | 1 | 0 | no figure |
+| `startup` nodes off their range | 0 | 1 | 0 | 0 |
 | `frontend` TIA spread (ps) | | 609 | 654 | 562 |
 | `input_clamp`, `in` above vdd at 20 mA (V) | at most 0.3 | 0.227 | 0.277 | 0.054 |
 
@@ -53,9 +53,9 @@ are the same apart from the arming pair.
   couplings of the arming path follow the passive corner while the noise does not. It is listed as
   `crossed_arming`.
 - **Start-up.** At ff_hot_low the biquad output common mode settles at 0.618 V, 2 mV under the
-  0.62 V lower bound of the bench, because its reference follows the NMOS threshold down. At
-  ff_passive_slow the run stopped at 10 us with a too small time step at `ibias`. Both are listed
-  as `crossed_startup`, and the bound was not moved.
+  0.62 V lower bound of the bench, because its reference follows the NMOS threshold down. On the cut before, the run at
+  ff_passive_slow stopped at 10 us with a too small time step at `ibias`. On this cut it runs to the
+  end with 0 errors, so only ff_hot_low is listed as `crossed_startup`, and the bound was not moved.
 
 Every other figure meets its limit at the three crossed corners.
 

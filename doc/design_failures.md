@@ -345,7 +345,8 @@ clamp device then carries the whole echo. The stacked pair was kept (doc/walk_at
 ## 49 A faster front end made the middle echoes early
 
 With the input device at L 0.18 um, the crossing spread at the biquad output fell from 616 ps to
-513 ps at tt, but the walk rose to 286 ps at ss_cold and 259 ps at ff_cold. The later stages still
+513 ps at tt (`frontend`), but the walk rose to 286 ps at ss_cold and 259 ps at ff_cold (`walk`
+deck), both on the schematic with the extracted biquad. The later stages still
 pulled the 632 uA and 2 mA echoes early at ss_cold and ss_hot, and pulled 20 mA 240 ps early at
 ff_cold, where the comparator's 16 MHz input coupling droops while the post-amplifier output sits
 limited for about 4 ns. The change was not kept (doc/walk_attempts.md, A9 to A11).
@@ -353,14 +354,15 @@ limited for about 4 ns. The change was not kept (doc/walk_attempts.md, A9 to A11
 ## 50 Larger threshold devices doubled the threshold
 
 Loads of 40/1 um and a second stage of 20/1 um, meant to lower the mismatch of the threshold pair,
-raised the threshold from 5.0 to 10.1 times the noise at tt (`arming`), because the decision on the
+raised the threshold from 5.0 to 10.1 times the noise at tt (`arming`, schematic with the extracted
+biquad), because the decision on the
 second lobe came too slowly for the delayed edge. Twice the width at twice the current kept the
 speed but left the spread over the seeds as it was, so the matched pair at its first size was kept.
 
 ## 51 Time step too small at ff_cold
 
 With the threshold pair, its loads and its second stage at twice the width and current, `function`
-at ff_cold stopped at 168 ns with a time step of 1.7e-24 s on the bench's 0.5 nH decoupling
+(schematic with the extracted biquad) at ff_cold stopped at 168 ns with a time step of 1.7e-24 s on the bench's 0.5 nH decoupling
 inductor. The pair at its first size runs the same deck to the end with no edge error, so that size
 was kept.
 
@@ -370,3 +372,42 @@ The first measurement of the window of D looked for a rising edge of the undelay
 output before each crossing. At ff_cold that output rests high before an echo near the threshold,
 so there is no rising edge and the measurement failed. The crossing is now the first falling edge
 after 3 ns, and the 20 mA lobe is counted from 0.5 ns when no rising edge comes before it.
+
+## 53 Resistor loads spread the arming threshold over the corners
+
+With 12 kohm loads in place of the diode loads of the matched threshold pair, meant to raise its
+gain over the offset of the second stage, the threshold rose to 8.8 times the noise at ss_hot and
+fell to 3.7 at ff_cold (`arming`, schematic with the extracted biquad), against 6.0 and 4.6 with
+diodes. The likely cause is that the pair's output level and gain then follow the rppd corner and
+the temperature, while diode loads keep the gain near a ratio of two transconductances; this was
+not probed. The diode loads were kept.
+
+## 54 The biquad on the gm-tracking core alone made the walk worse at ff_cold
+
+Run from the beta multiplier alone, the biquad tails fell to 91 uA at ff_cold and the 20 mA echo
+crossed 47 ps earlier there, which raised the walk from 234 ps to 261 ps (`walk`, ff_cold,
+schematic with the extracted biquad). A quarter of the tail current from the fixed reference
+brought it back to 234 ps. The whole trial was not kept (doc/bias.md section 10).
+
+## 55 A filtered biquad reference was kicked by its own tails
+
+In the same trial, the new biquad NMOS reference first had the 5.5 kohm filter of `vbn`. The
+limiting tails kick their shared gate on a 20 mA echo, and the walk at ff_cold was 248 ps with
+1.35 pF and 240 ps with 5.4 pF, against 234 ps with the diode straight on the gate and no resistor
+(`walk`, ff_cold, schematic with the extracted biquad). The diode alone was used.
+
+## 56 Start-up stopped on a time step with small reference capacitors
+
+In the same trial, 1.35 pF on each new biquad reference and no series resistor stopped `startup` at
+ff_cold at 8.8 us with a time step too small at `ibias`, and a 1 kohm series resistor moved the stop
+to tt at 10 us. With 5.4 pF the run passed at every corner, but the CMFB margin in `stab` fell by up
+to 5.4 degrees (least 48.3 degrees at ff_cold, schematic with the extracted biquad). The cause of the
+stop was not found.
+
+## 57 A second operating point of the TIA gave a false transimpedance
+
+In one `ac` run of the same trial at tt, the TIA settled with `in` at 0.50 V and its output at
+0.85 V instead of both near 0.53 V, and the peak transimpedance read 15.9 kohm. The `ac` deck now
+prints both levels after its operating point, and the measurement refuses a run where they differ
+by more than 20 mV. On the present cells both read 0.535 V at tt (`ac`, schematic with the
+extracted biquad).

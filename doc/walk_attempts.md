@@ -76,8 +76,8 @@ the post-amplifier's high-pass, as R17 found.
 
 ## 5 Attempts at the input
 
-The 20 mA echo is late at `in` itself, before any gain stage. In the TIA run alone (bench network,
-TIA loaded by 0.3 pF, tt) the input returns through its resting level 953 ps after the peak for
+The 20 mA echo is late at `in` itself, before any gain stage. In the TIA run alone (schematic, bench
+network, TIA loaded by 0.3 pF, tt, hand run) the input returns through its resting level 953 ps after the peak for
 2 uA and 1540 ps after it for 20 mA, and the TIA output follows 150 ps to 220 ps later. Four
 attempts were made at `in`, each judged by the `walk` deck with only the named cells changed
 ("deck"), on the schematic with the extracted biquad. Delays are in ps after the echo peak, for the
@@ -102,12 +102,14 @@ nine levels from 2 uA to 20 mA.
 A8 also let `in` reach 0.315 V above vdd at ss_hot, over the 0.3 V of the `input_clamp` row. A9 cut
 the crossing spread at the biquad output (`frontend`, schematic with the extracted biquad) to 513,
 455, 553 and 477 ps at tt, ss_cold, ss_hot and ff_cold, against 616 ps at tt before. A resistor of
-300 ohm to 500 ohm in series with the single clamp device, tried on the TIA alone, held the 2 mA
+300 ohm to 500 ohm in series with the single clamp device, tried on the TIA alone (schematic, hand
+runs at tt), held the 2 mA
 and 6.32 mA echoes within 70 ps of 2 uA at the TIA output but left 20 mA 460 ps late.
 
 None of the four was kept. A9 shows the trade. With less lateness from the front end, the
 compensation in the later stages, which is unchanged, now pulls the 632 uA and 2 mA echoes early at
-ss_cold and ss_hot, and pulls 20 mA 240 ps early at ff_cold. Probes of A9 and A10 in the channel
+ss_cold and ss_hot, and pulls 20 mA 240 ps early at ff_cold. Probes of A9 and A10 in the channel (hand runs of the `walk` deck, schematic with the extracted
+biquad)
 (crossings of the biquad and post-amplifier outputs and of the undelayed comparator output) show
 where the pull comes from. At ff_cold the comparator moves the 20 mA crossing 510 ps earlier than
 that of 2 uA, against 155 ps at tt, because its 16 MHz input coupling droops while the
@@ -123,7 +125,7 @@ With 375 ohm of input resistance and an ideal clamp 0.8 V to 1.2 V above the res
 (section 5 of the study). The `input_clamp` row allows `in` up to vdd + 0.3 V, which leaves 0.77 V
 of room at ss_cold, 0.84 V at ss_hot, 0.97 V at tt and 1.09 V at ff_cold above the resting levels
 of the present TIA (0.61, 0.54, 0.53 and 0.53 V in the `walk` runs). The present TIA makes 20 mA
-587 ps late at `in` at tt (TIA alone, hand run), against about 480 ps for the ideal clamp with the
+587 ps late at `in` at tt (TIA alone, schematic, hand run), against about 480 ps for the ideal clamp with the
 same room.
 
 No circuit at `in` can therefore bring the 20 mA lateness near the 190 ps aimed at, and the
