@@ -163,7 +163,7 @@ another run is named. README section 1 names the run.
      - doc/arming_filter (study on ``precision`` runs) and ``arming_late``, which prints the Rice
        estimate and the ideal-filter bound at every corner. The project's row ``false_arming``
        is missed at every corner (7.4, 1.4, 1.0 and 17.9 per us), and the ideal filter gives 11.3,
-       0.82, 0.61 and 28.7 per us at the same thresholds, Scaled by Rice's formula, even the ideal filter
+       0.82, 0.61 and 28.7 per us at the same thresholds. Scaled by Rice's formula, even the ideal filter
        reaches 0.1 per us only at about 6.7, 6.9 and 7.1 times the noise (ss_hot, tt, ff_cold),
        at the top of the arming window or above it
    * - R17

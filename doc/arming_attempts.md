@@ -67,21 +67,23 @@ trip was well clear of its offset (R14). The spread between corners was the prob
 the arming path (attempt 7) showed that the trip of the unequal pair went with absolute temperature,
 as planned, from 0.74 of its tt value at ff_cold to 1.31 at ss_hot, while the noise at the
 comparator input moved only from 1.42 mV to 1.72 mV, because the chain gain is not flat (14.4 kohm
-to 24.7 kohm, `ac`). That noise follows vdd instead. `arming_late` at the four corners (CI run of commit ade834a, schematic with the extracted biquad)
-gives 1.71,
-1.46, 1.57 and 1.77 mV at tt, ss_cold, ss_hot and ff_cold, which is 1.42, 1.36, 1.45 and 1.34 mV per
-volt of supply, within 4 % of each other.
+to 24.7 kohm, `ac`). That noise follows vdd instead. `arming_late` at the four corners (CI run of
+commit ade834a, schematic with the extracted biquad) gives 1.71, 1.46, 1.57 and 1.77 mV at tt,
+ss_cold, ss_hot and ff_cold, which is 1.42, 1.36, 1.45 and 1.34 mV per volt of supply, within 4 % of
+their mean.
 
 Attempt 8 tested whether the time of the decision sets the threshold. With D lengthened by 1 ns the
 threshold fell by 5 % at tt and ff_cold and did not move at ss_hot. `arming_late` prints the window
-of D (doc/tcomp.md section 3): on the smallest echo that arms, the decision comes within 0.08 ns of
-the delayed edge at every corner, but a longer D buys little, so the threshold is set by the trip.
+of D (doc/tcomp.md section 4.1): on the smallest echo that arms, the decision comes within 0.2 ns of
+the delayed edge at every corner in the CI run, but a longer D buys little, so the threshold is set
+by the trip.
 
 Attempt 9 therefore takes the trip from the supply. The pair is matched, and a resistor from vdd
 drives a current through the 4 k bias resistor of the reference gate, so the trip is a resistor
 ratio times vdd - vcm. The threshold over the noise then spans 4.6 to 6.0 at the four corners,
 against 3.5 to 10.3 before. The ten seeds at one corner still spread by about ±20 % (one sigma near
-10 %). Doubling the width and current of the pair, its loads and the second stage (attempt 9d)
-left that spread as it was, so it does not come from the threshold pair. Seed 4 is the lowest at every corner and in every variant. With a spread of 1.31 between corners and ±20 % over the seeds,
-the 4 to 7 window (1.75 to 1) cannot hold every seed at every corner, and the row stays in
-signoff/pending with the figures of the whole run.
+10 %). Doubling the width and current of the pair, its loads and the second stage (attempt 9d) left
+that spread as it was, so it does not come from the threshold pair. Seed 4 is the lowest at every
+corner and in every variant. With a spread of 1.31 between corners and ±20 % over the seeds, the 4
+to 7 window (1.75 to 1) cannot hold every seed at every corner, and the row stays in signoff/pending
+with the figures of the whole run.

@@ -77,11 +77,11 @@ the post-amplifier's high-pass, as R17 found.
 ## 5 Attempts at the input
 
 The 20 mA echo is late at `in` itself, before any gain stage. In the TIA run alone (schematic, bench
-network, TIA loaded by 0.3 pF, tt, hand run) the input returns through its resting level 953 ps after the peak for
-2 uA and 1540 ps after it for 20 mA, and the TIA output follows 150 ps to 220 ps later. Four
-attempts were made at `in`, each judged by the `walk` deck with only the named cells changed
-("deck"), on the schematic with the extracted biquad. Delays are in ps after the echo peak, for the
-nine levels from 2 uA to 20 mA.
+network, TIA loaded by 0.3 pF, tt, hand run) the input returns through its resting level 953 ps
+after the peak for 2 uA and 1540 ps after it for 20 mA, and the TIA output follows 150 ps to 220 ps
+later. Four attempts were made at `in`, each judged by the `walk` deck with only the named cells
+changed ("deck"), on the schematic with the extracted biquad. Delays are in ps after the echo peak,
+for the nine levels from 2 uA to 20 mA.
 
 | # | change and reason | corner | walk (ps) | delays (ps) |
 |---|---|---|---|---|
