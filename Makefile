@@ -10,7 +10,7 @@ CORNERS     := tt ss_cold ss_hot ff_cold
 
 export PDK := ihp-sg13g2
 
-.PHONY: all rtl tables typical corners walk-mismatch crossed layout model datasheet test unit signoff clean
+.PHONY: all rtl logic tables typical corners walk-mismatch crossed layout model datasheet test unit signoff clean
 
 all: rtl
 
@@ -23,6 +23,11 @@ rtl: build/rtl/rearm_ctrl.vvp
 build/rtl/rearm_ctrl.vvp: rtl/rearm_ctrl.sv tb/rearm_ctrl_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s rearm_ctrl_cosim -o $@ $^
+
+# Self-checking bench and reset test in Icarus, as signoff runs them
+logic:
+	tb/run_logic.sh logic
+	tb/run_logic.sh reset
 
 # --------------------------------------------------------------------------
 # Sizing tables

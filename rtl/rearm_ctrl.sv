@@ -10,6 +10,7 @@ module rearm_ctrl (
     input  logic       start,
     input  logic       hit,
     input  logic [3:0] holdoff,
+    input  logic [7:0] window,
     output logic       rearm,
     output logic [2:0] nhits
 );
@@ -21,10 +22,13 @@ module rearm_ctrl (
     logic       holding;
     logic [3:0] holdoff_count;
     logic       rearm_extend;
+    logic [7:0] window_count;
 
     logic start_rise;
     logic hit_rise;
     logic holdoff_done;
+    logic window_open;
+    logic hit_accept;
 
     // hit synchroniser
     // hit comes straight from tout, so it is asynchronous to clk.
@@ -52,6 +56,21 @@ module rearm_ctrl (
     assign start_rise   = start && !start_last;
     assign hit_rise     = hit_sync && !hit_last;
     assign holdoff_done = holding && (holdoff_count <= 4'd1);
+    assign window_open  = (window_count != 8'd0);
+    assign hit_accept   = hit_rise && window_open;
+
+    // listening window
+    // The window stays shut after reset and with window = 0, so hits are then
+    // neither counted nor followed by a rearm until the next start.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            window_count <= 8'd0;
+        end else if (start_rise) begin
+            window_count <= window;
+        end else if (window_open) begin
+            window_count <= window_count - 8'd1;
+        end
+    end
 
     // holdoff counter
     always_ff @(posedge clk or negedge rst_n) begin
@@ -61,7 +80,7 @@ module rearm_ctrl (
         end else if (start_rise) begin
             holding       <= 1'b0;
             holdoff_count <= 4'd0;
-        end else if (hit_rise && !holding) begin
+        end else if (hit_accept && !holding) begin
             holding       <= 1'b1;
             holdoff_count <= holdoff;
         end else if (holdoff_done) begin
@@ -74,11 +93,13 @@ module rearm_ctrl (
 
     // two-cycle rearm pulse
     // rearm is taken straight from a flop because it clears the analog latches.
+    // A holdoff that ends after the window has closed gives no pulse, so the
+    // latches keep their last echo until the next start.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             rearm        <= 1'b1;
             rearm_extend <= 1'b1;
-        end else if (start_rise || holdoff_done) begin
+        end else if (start_rise || (holdoff_done && window_open)) begin
             rearm        <= 1'b1;
             rearm_extend <= 1'b1;
         end else begin
@@ -93,7 +114,7 @@ module rearm_ctrl (
             nhits <= 3'd0;
         end else if (start_rise) begin
             nhits <= 3'd0;
-        end else if (hit_rise && nhits != 3'd7) begin
+        end else if (hit_accept && nhits != 3'd7) begin
             nhits <= nhits + 3'd1;
         end
     end

@@ -11,6 +11,9 @@ module rearm_ctrl_cosim (
 );
 
     localparam logic [3:0] HOLDOFF = 4'd10;
+    // 1 us of window covers the last echo of the function bench, 450 ns after
+    // start, with its holdoff and rearm.
+    localparam logic [7:0] WINDOW  = 8'd200;
 
     logic rearm;
 
@@ -24,6 +27,7 @@ module rearm_ctrl_cosim (
         .start   (din[1]),
         .hit     (din[0]),
         .holdoff (HOLDOFF),
+        .window  (WINDOW),
         .rearm   (rearm),
         .nhits   (dout[2:0])
     );
