@@ -10,7 +10,7 @@ CORNERS     := tt ss_cold ss_hot ff_cold
 
 export PDK := ihp-sg13g2
 
-.PHONY: all rtl tables typical corners walk-mismatch crossed layout model datasheet test unit signoff clean
+.PHONY: all rtl flow tables typical corners walk-mismatch crossed layout model datasheet test unit signoff clean
 
 all: rtl
 
@@ -23,6 +23,10 @@ rtl: build/rtl/rearm_ctrl.vvp
 build/rtl/rearm_ctrl.vvp: rtl/rearm_ctrl.sv tb/rearm_ctrl_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s rearm_ctrl_cosim -o $@ $^
+
+# Stock ORFS flow of rearm_ctrl, in build/flow
+flow:
+	flow/flow.sh
 
 # --------------------------------------------------------------------------
 # Sizing tables
