@@ -10,7 +10,7 @@ CORNERS     := tt ss_cold ss_hot ff_cold
 
 export PDK := ihp-sg13g2
 
-.PHONY: all rtl logic tables typical corners walk-mismatch crossed layout model datasheet test unit signoff clean
+.PHONY: all rtl logic flow tables typical corners walk-mismatch crossed layout model datasheet test unit signoff clean
 
 all: rtl
 
@@ -28,6 +28,10 @@ build/rtl/rearm_ctrl.vvp: rtl/rearm_ctrl.sv tb/rearm_ctrl_cosim.sv
 logic:
 	tb/run_logic.sh logic
 	tb/run_logic.sh reset
+
+# Stock ORFS flow of rearm_ctrl, in build/flow
+flow:
+	flow/flow.sh
 
 # --------------------------------------------------------------------------
 # Sizing tables
