@@ -53,9 +53,25 @@ corners: rtl
 	$(PYTHON) -m meas.report corners $(foreach c,$(CORNERS),build/corners/$(c)/post.log) > doc/corners.md
 	@cat doc/corners.md
 
-model datasheet:
+model:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
+
+# --------------------------------------------------------------------------
+# Datasheet
+# --------------------------------------------------------------------------
+
+# RUN_COMMIT names the commit that made build/signoff. Left empty, the generator
+# takes HEAD and stops if the run's inputs differ from the tree.
+RUN_COMMIT ?=
+
+# A failed sign-off still leaves a whole run, so its exit status is left to the
+# generator, which refuses a partial run or a missing file.
+datasheet:
+	@if [ ! -f build/signoff/bazxing/report.json ]; then \
+	    $(MAKE) signoff || echo "make signoff: exit status $$?, the run is judged by the generator"; \
+	fi
+	$(PYTHON) -m meas.datasheet build/signoff/bazxing build/signoff/biquad $(if $(RUN_COMMIT),--commit $(RUN_COMMIT))
 
 # --------------------------------------------------------------------------
 # Drawn biquad
