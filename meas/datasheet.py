@@ -562,11 +562,15 @@ def layout_block(layout_report, layout_values, commit):
         if not name.startswith("spec."):
             body.append([f"`{name}`", "", number(value)])
     rows, units, netlists = layout_values
+    judged = {item["name"]: item["status"] for item in layout_report.get("checks", {}).get("spec", {}).get("items", [])}
     for name, found in rows.items():
+        netlist = "extracted" if netlists[name] == "layout" else netlists[name]
         for corner, entry in found.items():
-            body.append([f"`{name}` at {corner}", netlists[name], f"{cell_text(entry)} {units[name]}"])
+            body.append([f"`{name}` at {corner}", judged.get(name, ""),
+                         f"{cell_text(entry)} {units[name]} ({netlist})"])
     for item in layout_report.get("checks", {}).get("faults", {}).get("items", []):
-        body.append([f"fault `{item['name']}`", item["status"], item["text"]])
+        # The fault's text lists every device that moved, too long for a table cell
+        body.append([f"fault `{item['name']}`", item["status"], item["text"].partition(": ")[0]])
     verdict = layout_report.get("verdict")
     return (f"The drawn biquad was signed off on its own (`signoff run signoff/biquad.toml`, commit {commit}, "
             f"verdict {verdict}) with the results below.\n\n{table(['check', 'status', 'result'], body)}")

@@ -188,11 +188,11 @@ The drawn biquad was signed off on its own (`signoff run signoff/biquad.toml`, c
 | PEX | pass | 2088 fF and 0 resistors of wiring in build/signoff/biquad/netlists/biquad.spice |
 | `biquad.area_um2` |  | 150485 |
 | `biquad.wiring_fF` |  | 2088 |
-| `cmfb_stability` at tt | layout | 60 deg |
-| `cmfb_stability` at ss_cold | layout | 63.53 deg |
-| `cmfb_stability` at ss_hot | layout | 71.21 deg |
-| `cmfb_stability` at ff_cold | layout | 52.43 deg |
-| fault `biquad_cap_swap` | pass | caught by lvs:biquad: xccp is cap_cmim area=3994.2 in the schematic and area=4992.8 in the layout; xccn is cap_cmim area=3994.2 in the schematic and area=2995.7 in the layout; xc1p is cap_cmim area=729 in the schematic and area=911.25 in the layout; xc1n is cap_cmim area=729 in the schematic and area=546.75 in the layout; xc2p is cap_cmim area=488.41 in the schematic and area=610.51 in the layout; xc2n is cap_cmim area=488.41 in the schematic and area=366.31 in the layout |
+| `cmfb_stability` at tt | pass | 60 deg (extracted) |
+| `cmfb_stability` at ss_cold | pass | 63.53 deg (extracted) |
+| `cmfb_stability` at ss_hot | pass | 71.21 deg (extracted) |
+| `cmfb_stability` at ff_cold | pass | 52.43 deg (extracted) |
+| fault `biquad_cap_swap` | pass | caught by lvs:biquad |
 
 ## Model
 
