@@ -11,6 +11,9 @@
 // so every state node has a 1 mS conductance to keep the matrix balanced.
 `define G_STATE 1.0e-3
 
+// The defaults are the values that the model bench fitted at tt. The bench
+// writes its own .model card from the block runs of each corner it runs at.
+
 module bazxing_channel(in, tout, vdd, vss);
     inout in, tout, vdd, vss;
     electrical in, tout, vdd, vss;
@@ -22,98 +25,98 @@ module bazxing_channel(in, tout, vdd, vss);
     // ----------------------------------------------------------------------
     // Photodiode and inductor
     // ----------------------------------------------------------------------
-    parameter real c_pd        = 1.0e-12  from (0:inf);
-    parameter real l_ext       = 250.0e-9 from (0:inf);
-    parameter real r_ext       = 8.7      from [0:inf);
-    parameter real c_ext       = 0.1e-12  from [0:inf);
+    parameter real c_pd         = 1e-12       from (0:inf);
+    parameter real l_ext        = 2.5e-7      from (0:inf);
+    parameter real r_ext        = 8.7         from [0:inf);
+    parameter real c_ext        = 1e-13       from [0:inf);
 
     // ----------------------------------------------------------------------
     // TIA
     // ----------------------------------------------------------------------
     // rest level of in and out, which the inductor returns to through vbl
-    parameter real v_rest      = 0.535;
-    parameter real c_in        = 0.3e-12  from (0:inf);
+    parameter real v_rest       = 0.5326;
+    parameter real c_in         = 7.862e-13   from (0:inf);
     // output with the loop open at in (a logistic step), its Norton
     // conductance in the middle, its added share at the top rail and in
     // triode at the bottom rail, and its capacitance
-    parameter real v_out_top   = 1.17;
-    parameter real v_out_bot   = 0.04;
-    parameter real v_out_mid   = 0.53;
-    parameter real v_out_step  = 0.03     from (0:inf);
-    parameter real g_out_bot   = 0.1      from (0:inf);
-    parameter real g_out_mid   = 2.5e-3   from (0:inf);
-    parameter real g_out_top   = 10.0e-3  from (0:inf);
-    parameter real v_out_triode = 0.65;
-    parameter real s_out_triode = 0.03    from (0:inf);
-    parameter real c_out       = 0.2e-12  from (0:inf);
+    parameter real v_out_top    = 1.17;
+    parameter real v_out_bot    = 0.04646;
+    parameter real v_out_mid    = 0.525;
+    parameter real v_out_step   = 0.02885     from (0:inf);
+    parameter real g_out_bot    = 0.04984     from (0:inf);
+    parameter real g_out_mid    = 0.0003807   from (0:inf);
+    parameter real g_out_top    = 0.008791    from (0:inf);
+    parameter real v_out_triode = 0.6357;
+    parameter real s_out_triode = 0.02637     from (0:inf);
+    parameter real c_out        = 4.037e-13   from (0:inf);
     // input loss at rest beyond the static curve, seen in the small signal
-    parameter real g_loss      = 0.1e-3   from [0:inf);
+    parameter real g_loss       = 0.000332    from [0:inf);
     // feedback resistance, its diode pair and the input clamps, each a knee
-    parameter real r_f         = 3.6e3    from (0:inf);
-    parameter real i_fb_diode  = 1.0e-3   from [0:inf);
-    parameter real v_fb_diode  = 0.4;
-    parameter real s_fb_diode  = 0.05     from (0:inf);
-    parameter real i_clamp     = 10.0e-3  from [0:inf);
-    parameter real v_clamp     = 1.4;
-    parameter real s_clamp     = 0.03     from (0:inf);
-    parameter real i_return    = 5.0e-3   from [0:inf);
-    parameter real v_return    = 0.45;
-    parameter real s_return    = 0.1      from (0:inf);
+    parameter real r_f          = 3802        from (0:inf);
+    parameter real i_fb_diode   = 0.001725    from [0:inf);
+    parameter real v_fb_diode   = 0.741;
+    parameter real s_fb_diode   = 0.0987      from (0:inf);
+    parameter real i_clamp      = 0.01586     from [0:inf);
+    parameter real v_clamp      = 1.456;
+    parameter real s_clamp      = 0.03341     from (0:inf);
+    parameter real i_return     = 0.000159    from [0:inf);
+    parameter real v_return     = 0.4769;
+    parameter real s_return     = 0.0095      from (0:inf);
 
     // ----------------------------------------------------------------------
     // Biquad
     // ----------------------------------------------------------------------
     // input coupling, a series capacitor into a resistor to the common mode
-    parameter real c_bq_cpl    = 6.0e-12  from (0:inf);
-    parameter real r_bq_cpl    = 1.27e3   from (0:inf);
-    parameter real k_bq_cpl    = 0.94     from (0:inf);
-    parameter real v_bq_lim    = 0.08     from (0:inf);
-    parameter real n_bq        = 2.0      from (0:inf);
-    parameter real gain_bq     = 1.9;
-    parameter real f_bq        = 300.0e6  from (0:inf);
-    parameter real q_bq        = 0.7      from (0:inf);
+    parameter real c_bq_cpl     = 7.709e-12   from (0:inf);
+    parameter real r_bq_cpl     = 1089        from (0:inf);
+    parameter real k_bq_cpl     = 0.9199      from (0:inf);
+    parameter real v_bq_lim     = 0.1825      from (0:inf);
+    parameter real n_bq         = 3.784       from (0:inf);
+    parameter real gain_bq      = 2.477;
+    parameter real f_bq         = 2.465e8     from (0:inf);
+    parameter real q_bq         = 0.6027      from (0:inf);
 
     // ----------------------------------------------------------------------
     // Post-amplifier
     // ----------------------------------------------------------------------
-    parameter real tau_pa_cpl  = 2.3e-9   from (0:inf);
-    parameter real k_pa_cpl    = 0.95     from (0:inf);
-    parameter real gain_pa1    = 2.7;
-    parameter real v_pa1_lim   = 0.4      from (0:inf);
-    parameter real n_pa1       = 2.0      from (0:inf);
-    parameter real tau_pa1     = 0.13e-9  from (0:inf);
-    parameter real gain_pa2    = 2.3;
-    parameter real v_pa2_lim   = 0.5      from (0:inf);
-    parameter real n_pa2       = 2.0      from (0:inf);
-    parameter real tau_pa2     = 0.1e-9   from (0:inf);
+    parameter real tau_pa_cpl   = 2.322e-9    from (0:inf);
+    parameter real k_pa_cpl     = 0.9088      from (0:inf);
+    parameter real gain_pa1     = 2.666;
+    parameter real v_pa1_lim    = 0.4279      from (0:inf);
+    parameter real n_pa1        = 3.461       from (0:inf);
+    parameter real tau_pa1      = 1.417e-10   from (0:inf);
+    parameter real gain_pa2     = 2.444;
+    parameter real v_pa2_lim    = 0.5579      from (0:inf);
+    parameter real n_pa2        = 3.109       from (0:inf);
+    parameter real tau_pa2      = 1.847e-10   from (0:inf);
 
     // ----------------------------------------------------------------------
     // Timing comparator, four coupled limiting stages
     // ----------------------------------------------------------------------
-    parameter real tau_cpl1    = 10.0e-9  from (0:inf);
-    parameter real k_cpl1      = 0.96     from (0:inf);
-    parameter real gain_tc1    = 3.5;
-    parameter real v_tc1_lim   = 0.5      from (0:inf);
-    parameter real n_tc1       = 2.0      from (0:inf);
-    parameter real tau_tc1     = 0.1e-9   from (0:inf);
-    parameter real tau_cpl2    = 10.0e-9  from (0:inf);
-    parameter real k_cpl2      = 0.9      from (0:inf);
-    parameter real gain_tc2    = 2.6;
-    parameter real v_tc2_lim   = 0.3      from (0:inf);
-    parameter real n_tc2       = 2.0      from (0:inf);
-    parameter real tau_tc2     = 0.1e-9   from (0:inf);
-    parameter real tau_cpl3    = 40.0e-9  from (0:inf);
-    parameter real k_cpl3      = 0.87     from (0:inf);
-    parameter real gain_tc3    = 3.0;
-    parameter real v_tc3_lim   = 0.3      from (0:inf);
-    parameter real n_tc3       = 2.0      from (0:inf);
-    parameter real tau_tc3     = 0.1e-9   from (0:inf);
-    parameter real tau_cpl4    = 40.0e-9  from (0:inf);
-    parameter real k_cpl4      = 0.87     from (0:inf);
-    parameter real gain_tc4    = 3.0;
-    parameter real v_tc4_lim   = 0.3      from (0:inf);
-    parameter real n_tc4       = 2.0      from (0:inf);
-    parameter real tau_tc4     = 0.1e-9   from (0:inf);
+    parameter real tau_cpl1     = 1.002e-8    from (0:inf);
+    parameter real k_cpl1       = 0.9427      from (0:inf);
+    parameter real gain_tc1     = 3.492;
+    parameter real v_tc1_lim    = 0.7707      from (0:inf);
+    parameter real n_tc1        = 1.265       from (0:inf);
+    parameter real tau_tc1      = 9.245e-11   from (0:inf);
+    parameter real tau_cpl2     = 9.959e-9    from (0:inf);
+    parameter real k_cpl2       = 0.9058      from (0:inf);
+    parameter real gain_tc2     = 2.576;
+    parameter real v_tc2_lim    = 0.6738      from (0:inf);
+    parameter real n_tc2        = 2.623       from (0:inf);
+    parameter real tau_tc2      = 8.545e-11   from (0:inf);
+    parameter real tau_cpl3     = 4.497e-8    from (0:inf);
+    parameter real k_cpl3       = 0.8667      from (0:inf);
+    parameter real gain_tc3     = 2.972;
+    parameter real v_tc3_lim    = 0.6405      from (0:inf);
+    parameter real n_tc3        = 3.334       from (0:inf);
+    parameter real tau_tc3      = 8.786e-11   from (0:inf);
+    parameter real tau_cpl4     = 4.407e-8    from (0:inf);
+    parameter real k_cpl4       = 0.8846      from (0:inf);
+    parameter real gain_tc4     = 2.816;
+    parameter real v_tc4_lim    = 0.6479      from (0:inf);
+    parameter real n_tc4        = 3.188       from (0:inf);
+    parameter real tau_tc4      = 7.718e-11   from (0:inf);
 
     // ----------------------------------------------------------------------
     // Output converter
@@ -122,15 +125,15 @@ module bazxing_channel(in, tout, vdd, vss);
     // by a leak to +-z_bo and mapped onto the swing of bo. The first inverter
     // pulls bi with a square law that fades at the rail it pulls to, so a
     // slow edge of bo crosses late, as a small echo does.
-    parameter real z_bo        = 3.5      from (0:inf);
-    parameter real y_bo_mid    = 0.0;
-    parameter real y_bo_width  = 0.1      from (0:inf);
-    parameter real v_bo_lo     = 0.3;
-    parameter real v_bo_hi     = 1.2;
-    parameter real rate_bo     = 30.0e9   from (0:inf);
-    parameter real v_inv       = 0.64;
-    parameter real v_inv_width = 0.05     from (0:inf);
-    parameter real rate_inv    = 10.0e9   from (0:inf);
+    parameter real z_bo         = 3.529       from (0:inf);
+    parameter real y_bo_mid     = 0.01624;
+    parameter real y_bo_width   = 0.1137      from (0:inf);
+    parameter real v_bo_lo      = 0.2959;
+    parameter real v_bo_hi      = 1.224;
+    parameter real rate_bo      = 3.204e10    from (0:inf);
+    parameter real v_inv        = 0.6393;
+    parameter real v_inv_width  = 0.2678      from (0:inf);
+    parameter real rate_inv     = 3.153e10    from (0:inf);
 
     real v_in, v_out, out_static, i_static, r_scale, swing, g_out;
     real w_bq, u_bq, x_pa, x1, x2, x3, x4, v_bo, x_inv, v_supply;

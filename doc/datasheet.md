@@ -282,7 +282,18 @@ Figure 3. Arming threshold over the input-referred noise at each corner, one dot
 
 rearm_ctrl (rtl/rearm_ctrl.sv) is a SystemVerilog block clocked at 200 MHz that clears the latches
 after reset and `start`, and rearms them a two-flop synchroniser and a holdoff count after each
-`tout` edge.
+`tout` edge. A listening window of `window` cycles opens at `start`. A hit inside it is counted in
+`nhits`, which saturates at seven, and is followed by a two-cycle `rearm` pulse. Once the window has
+closed no further pulse is given until the next `start`, so the latches keep the last echo. In the
+channel benches the co-simulation wrapper ties `holdoff` to 10 cycles and `window` to 200 cycles
+(1 us). The ports, registers and sequences are in doc/logic.md.
+
+Three command benches judge the logic with no corners. `logic` runs a self-checking Icarus
+testbench around a behavioural channel (echo times, holdoff values, the window, the count, reset in
+a shot and a hit during rearm). `reset` fails on any x or z output after reset. `flow` runs the
+kit's stock OpenROAD flow on rearm_ctrl at 200 MHz and times the routed block at the slow and fast
+corners with a 5 % derate (doc/flow.md). A planted fault that lets a hit taken late in the window
+rearm after it has closed is caught by `logic`.
 
 <!-- datasheet:begin logic -->
 The rows of the logic benches are listed below with what the run holds of them.
@@ -328,8 +339,17 @@ The drawn biquad was signed off on its own (`signoff run signoff/biquad.toml`, c
 
 ## 10 Model
 
-The Verilog-A channel model is compiled with OpenVAF and judged against the transistor walk curve at
-tt by the rows below.
+model/bazxing.va is a continuous-time Verilog-A model of the whole timing path, compiled with
+OpenVAF, with no event functions. It holds the photodiode and inductor, the TIA with its clamps and
+output stage as smooth curves, the biquad with its input coupling and limiter, the post-amplifier and
+the four comparator stages as coupled limiting stages with one pole each, and the converter to CMOS
+whose slow edge on a small echo sets part of the walk. The `model` bench simulates the blocks at the
+corner (static sweeps, the AC of every stage of the loaded chain, and forced steps and ramps of the
+converter), fits the parameters, and compares the model's walk with the transistor walk at the nine
+levels of the walk bench. The walk curves are compared after the constant delay that best aligns
+them is taken out, because the model leaves out the delay D. The equations, parameters and fit are
+in doc/model.md, and `make model-records` uses the model for 2 ns and 3 ns echoes and for echoes to
+50 mA (doc/model_records.md).
 
 <!-- datasheet:begin model -->
 The rows of the model bench are listed below with what the run holds of them.

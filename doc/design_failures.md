@@ -411,3 +411,24 @@ In one `ac` run of the same trial at tt, the TIA settled with `in` at 0.50 V and
 prints both levels after its operating point, and the measurement refuses a run where they differ
 by more than 20 mV. On the present cells both read 0.535 V at tt (`ac`, schematic with the
 extracted biquad).
+
+## 58 A static TIA model left the input resonance too damped
+
+The first channel model took the TIA as its static curves from the forced-`in` sweep with one lag on
+the output. Its small-signal `in` peak was 505 ohm against 436 ohm on the transistors, its chain gain
+at 250 MHz was 40 % high, and the walk curves differed by up to 102 ps (model bench runs by hand at
+tt, schematic with the extracted biquad). The AC showed that the 6 pF input coupling of the biquad
+loads the TIA output above 20 MHz, which the DC sweep cannot see. The output is now a Norton source
+whose conductance is measured with a 0.2 mA load either way, loaded by the coupling capacitor and
+resistor of the biquad, and each stage gain is taken from the AC of the loaded chain.
+
+## 59 The model missed the slow edge of a small echo
+
+With the front end and the limiting stages matched stage by stage, the 2 uA echo still crossed
+about 80 ps early against the other levels. The stage-4 output crossed at the same time on the
+model and the transistors, and the missing delay was in the converter to CMOS. Its pair and mirror
+slew `bo` slowly, and its inverters are weak near their threshold, so a slow edge crosses late
+(a 0.5 V/ns ramp at stage 4 reaches `tfast` 70 ps later than a 40 V/ns one, converter runs at tt).
+The converter is now an integrator into `bo` and an inverter pull that falls off as the cube of
+its overdrive, fitted to forced steps and ramps. A fit to steps alone gave a third of the ramp
+dependence, so the ramps are in the fit.
