@@ -29,9 +29,10 @@ logic:
 	tb/run_logic.sh logic
 	tb/run_logic.sh reset
 
-# Stock ORFS flow of rearm_ctrl, in build/flow
+# Stock ORFS flow of rearm_ctrl, in build/flow, and its picture for doc/flow.md
 flow:
 	flow/flow.sh
+	$(PYTHON) flow/picture.py build/flow doc/flow_layout.png
 
 # --------------------------------------------------------------------------
 # Sizing tables

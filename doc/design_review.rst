@@ -107,7 +107,8 @@ not simulations. Figures in the last column are from the schematic and name thei
      - Stage 1 of the comparator is coupled to stage 2 through cap_cmim, so only the later stages'
        offset (1.65 mV sigma at the input, from seeded runs of the comparator block bench on the
        schematic) remains
-     - Walk with fixed-seed mismatch is not built yet and is listed in signoff/pending
+     - ``make walk-mismatch`` (ten seeds at every corner, doc/walk_mismatch.md), unmet and listed
+       in signoff/pending as ``walk_mismatch``
    * - S3
      - An echo that arms after its crossing gives a late edge instead of none
      - high

@@ -303,7 +303,17 @@ def unit_of(row, units):
     return row.get("unit") or units.get(row["name"], "")
 
 
-def electrical_rows(rows, values, units, corners, pending_keys, run_label):
+# Rows whose bench is no transistor run name their own source
+SOURCES = {"model": "Verilog-A model fitted to the {kind}", "logic": "RTL in Icarus", "reset": "RTL in Icarus",
+           "flow": "routed layout of the stock flow"}
+
+
+def source_of(row, commit, kind):
+    bench = row["figure"].split(".", 1)[0]
+    return f"{commit}, " + SOURCES.get(bench, "{kind}").format(kind=kind)
+
+
+def electrical_rows(rows, values, units, corners, pending_keys, commit, kind):
     body = []
     for row in rows:
         found = values.get(row["name"], {})
@@ -323,7 +333,7 @@ def electrical_rows(rows, values, units, corners, pending_keys, run_label):
         else:
             worst_text = ""
         body.append([f"`{row['name']}`", limit_text(row), unit_of(row, units), *cells, worst_text,
-                     judge(row, found, corners, pending_keys), run_label])
+                     judge(row, found, corners, pending_keys), source_of(row, commit, kind)])
     return table(["row", "limit", "unit", *corners, "worst", "status", "run"], body)
 
 
@@ -649,9 +659,9 @@ def build(channel_run, layout_run, commit=None, root=ROOT, sheet=SHEET, output=O
         "electrical": (f"Every row of the specification is listed below at each corner (run {run_label}). A "
                        f"cell gives the nominal figure and, where seeds run, their range. An empty cell is a "
                        f"corner that the row does not require.\n\n"
-                       f"{electrical_rows(locked, values, units, corners, pending_keys, run_label)}"),
+                       f"{electrical_rows(locked, values, units, corners, pending_keys, commit, netlist_kind(channel_run))}"),
         "project": (f"The project holds itself to the rows below as well (same run).\n\n"
-                    f"{electrical_rows(own, values, units, corners, pending_keys, run_label)}"),
+                    f"{electrical_rows(own, values, units, corners, pending_keys, commit, netlist_kind(channel_run))}"),
         "definitions": f"The rows are defined as follows.\n\n{definition_rows(rows)}",
         "walk": walk_block(channel_run, corners, walk, run_label, images["walk"]),
         "noise": noise_block(channel_run, corners, run_label, images["ac"]),

@@ -57,8 +57,10 @@ def test_status_against_limits_and_open_items():
 
 def test_table_shows_worst_seed_and_a_row_not_run():
     values, units, _ = datasheet.read_values(CASES / "datasheet_values.csv")
-    text = datasheet.electrical_rows([ARMING, MODEL], values, units, CORNERS, [], "abc1234, schematic")
+    text = datasheet.electrical_rows([ARMING, MODEL], values, units, CORNERS, [], "abc1234", "schematic")
     arming, model = text.split("\n")[2:]
+    assert arming.endswith("| abc1234, schematic |")
+    assert model.endswith("| abc1234, Verilog-A model fitted to the schematic |")
     assert "| 3.5 to 5.25 (3 seeds) |" in arming and "| 6.5 to 7.25 (2 seeds) |" in arming
     assert "| 3.5 at tt seed 2 |" in arming and "| missed |" in arming
     cells = model.split(" | ")

@@ -18,10 +18,9 @@ after its first lobe is the timing point whatever the amplitude. The channel run
 
 The tables below give each row at every corner, with the nominal figure and, where seeds run, the
 range over the ten seeds. They come from the whole `signoff run signoff/bazxing.toml` of this cut
-(.ci/run on a clean clone of commit ade834a, 9,075 CPU seconds for the tests and sign-off and 25
+(.ci/run on a clean clone of commit 15c1073, 8,534 CPU seconds for the tests and sign-off and 22
 minutes on 8 cores). Every block is schematic with estimated wire loads except the biquad, which is
-drawn and simulated extracted with its fingers merged. The model and the logic rows are not built
-yet.
+drawn and simulated extracted with its fingers merged.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
@@ -36,7 +35,15 @@ yet.
 | TIA phase margin, both crossings | at least 45 deg | 96.8 | 96.1 | 98.3 | 95.3 | met |
 | CMFB phase margin | at least 45 deg | 55.8 | 55.1 | 66.1 | 53.4 | met |
 | start-up, nodes off their operating point | 0 | 0 | 0 | 0 | 0 | met |
-| model against transistor walk | at most 40 ps | | | | | not built |
+| model against transistor walk (Verilog-A model fitted to the blocks) | at most 40 ps | 33.1 ps | | | | met |
+| logic testbench failures (RTL in Icarus, 5955 checks) | 0 | 0 | | | | met |
+| outputs x or z after reset (RTL in Icarus) | 0 | 0 | | | | met |
+| setup slack, slow and fast (routed rearm_ctrl, 5 % derate) | at least 0 ns | 2.676 ns slow, 3.490 ns fast | | | | met |
+| hold slack, slow and fast (routed rearm_ctrl, 5 % derate) | at least 0 ns | 0.294 ns slow, 0.124 ns fast | | | | met |
+| violations after detailed routing | 0 | 0 | | | | met |
+
+The stretch rows are printed and gate nothing. The transistor walk at tt is 256 ps against 150 ps,
+and the model's walk from 2 uA to 50 mA is 483 ps against 250 ps. Both are missed.
 
 The project adds rows of its own, which the same run holds.
 
@@ -51,11 +58,15 @@ In `noise_edges` the echo of twice the nominal threshold gave no edge in 1, 2, 2
 noise records at tt, ss_cold, ss_hot and ff_cold. The row counts only early edges, and a missing
 edge is the outcome that the architecture allows near the threshold.
 
-Everything that is missed or not built is listed in signoff/pending, which CI prints. doc/results.md
-gives every row at every corner as generated from the same run. The drawn biquad is signed off on its own
-in `signoff run signoff/biquad.toml`: zero DRC errors, an LVS match, 2088 fF of extracted wiring and
-a CMFB phase margin of 60.0, 63.5, 71.2 and 52.4 degrees at tt, ss_cold, ss_hot and ff_cold
-(`biquad_stab`, extracted, same CI run), with the planted capacitor fault caught by LVS.
+Everything that is missed is listed in signoff/pending, which CI prints. doc/results.md gives every
+row at every corner as generated from the same run, and doc/datasheet.md is the datasheet made from
+it by `make datasheet`. The drawn biquad is signed off on its own in `signoff run
+signoff/biquad.toml`: zero DRC errors, an LVS match, 2088 fF of extracted wiring and a CMFB phase
+margin of 60.0, 63.5, 71.2 and 52.4 degrees at tt, ss_cold, ss_hot and ff_cold (`biquad_stab`,
+extracted, same CI run). The four planted faults are caught in the same runs: a TIA feedback
+resistor at a tenth of its length by `noise` (376 nA to 596 nA over the corners), a reference diode
+at half width by `power` (30.9 mW at tt), a window that still rearms after it closes by `logic` (113
+failed checks), and a biquad capacitor unit drawn on the wrong side by LVS.
 
 ## 2 Use
 
@@ -73,16 +84,19 @@ Other targets are listed below.
 | `make tables` | gm/ID and delay tables of sg13_lv devices in tables/ |
 | `make corners` | the walk bench at every corner, written to doc/corners.md with any failure |
 | `make layout` | draws the biquad (layout/biquad.py), signs it off with DRC, LVS and extraction, merges its fingers and reruns the channel |
+| `make model` | the `model` bench at tt: block runs, the fit of the Verilog-A model, and its walk against the transistors, printed as a table |
+| `make model-records` | the fitted model for 2, 2.5 and 3 ns echoes up to 50 mA, written to doc/model_records.md |
+| `make logic` | the self-checking testbench and the reset test of rearm_ctrl in Icarus |
+| `make flow` | the stock OpenROAD flow of rearm_ctrl with its slacks at the slow and fast corners, and doc/flow_layout.png |
+| `make datasheet` | the generated tables and plots of doc/datasheet.md from the last whole `make signoff`, which it runs first when there is none |
 | `make walk-mismatch` | the walk bench with ten mismatch seeds at every corner, written to doc/walk_mismatch.md |
 | `make crossed` | the channel benches at the crossed corners of benches/crossed.toml, recorded in doc/crossed_corners.md |
 | `make rtl` | the rearm_ctrl co-simulation object |
 
-`make model` and `make datasheet` stop with a message, because the Verilog-A model and the datasheet
-are not built yet.
-
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, KLayout with its Python
-module, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with the packages in requirements.txt, and
-`signoff`, the sign-off tool of this machine. `signoff run` simulates every bench at every corner,
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, OpenVAF, Yosys, OpenROAD and
+OpenROAD-flow-scripts under `FLOW_HOME`, KLayout with its Python module, the IHP SG13G2 kit under
+`PDK_ROOT`, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off tool of this
+machine. `signoff run` simulates every bench at every corner,
 draws the mismatch seeds, checks the drawn biquad, and holds each figure to the specification's
 limits. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is on the list of open items in signoff/pending.
@@ -103,8 +117,13 @@ device. The table gives each block with its own result note where it has one.
 | `bazxing` | top level with ports `in`, `vbl`, `ibias`, `rearm`, `tout`, `armed`, `vdd`, `vss` | |
 
 `rtl/rearm_ctrl.sv` clears the latches after reset and start, and rearms them two synchroniser
-cycles plus a holdoff of ten 200 MHz cycles after each `tout` edge. The benches run it inside ngspice
-through d_cosim with Icarus.
+cycles plus a holdoff of ten 200 MHz cycles after each `tout` edge, for as long as a listening
+window of `window` cycles after `start` is open. It counts the echoes of a shot up to seven. The
+benches run it inside ngspice through d_cosim with Icarus, and it goes through the stock OpenROAD
+flow (doc/logic.md, doc/flow.md).
+
+`model/bazxing.va` is the Verilog-A model of the timing path, fitted to block runs of these cells at
+tt by the `model` bench (doc/model.md). doc/datasheet.md is the datasheet of the channel.
 
 The drawn biquad is shown below (doc/biquad_layout.png, generated by layout/plot.py from the GDS).
 
@@ -145,6 +164,14 @@ attempts are in doc/walk_attempts.md and doc/arming_attempts.md.
 - The window of D is printed by `arming_late` and `walk` at every corner: the decision on an echo at
   the threshold meets D within 0.2 ns, and the first lobe of 20 mA outlasts D by more than 3 ns
   (doc/tcomp.md section 4.1, and the crossed corners in doc/crossed_corners.md).
+- The Verilog-A model first took the TIA as its static curves and differed from the transistor walk
+  by up to 102 ps. The 6 pF input coupling of the biquad loads the TIA output above 20 MHz, which a
+  DC sweep cannot see, so the output became a Norton source loaded by that coupling (design failure
+  note 58). The 2 uA echo then still crossed about 80 ps early in the model, because its slow edge
+  at the last comparator stage reaches the CMOS output late through a slewing pair and weak
+  inverters. A converter fitted to forced steps and ramps brought the error to 33 ps at tt after
+  the best constant offset, and 66 ps with both curves referred to their 2 uA echo (note 59,
+  doc/model.md, `model` bench of the CI run).
 - The timing comparator's offset fell from 1.65 mV to at most 0.20 mV sigma with couplings ahead of
   its later stages (`tcomp_offset` block bench, seeds 1 to 10, schematic). Couplings of 16 MHz there drooped under a 20 mA echo and made it cross 400 ps
   early at ff_cold, so they sit at 4 MHz.
@@ -162,8 +189,10 @@ attempts are in doc/walk_attempts.md and doc/arming_attempts.md.
 | benches/ | ngspice decks of the channel, the shared bench network and the crossed-corner configuration, block benches in benches/blocks/ |
 | meas/ | measurement code that turns a deck's waveforms into figures |
 | layout/ | the biquad's drawing script, its PCell helper, the finger merge and the plot |
-| rtl/, tb/ | rearm_ctrl and its co-simulation wrapper |
+| rtl/, tb/ | rearm_ctrl, its co-simulation wrapper, its Icarus testbench and reset test |
 | tables/ | sizing tables and their generator |
-| tests/ | pytest files, with their inputs in tests/cases/ and the planted fault in tests/faults/ |
+| tests/ | pytest files, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| model/ | the Verilog-A model, its fit and its bench, with the block decks in benches/model/ |
+| flow/ | the OpenROAD flow script of rearm_ctrl, its configuration and constraints |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
-| doc/ | review table, studies, design failure notes, block notes and results |
+| doc/ | datasheet, review table, studies, design failure notes, block notes and results |

@@ -432,3 +432,29 @@ slew `bo` slowly, and its inverters are weak near their threshold, so a slow edg
 The converter is now an integrator into `bo` and an inverter pull that falls off as the cube of
 its overdrive, fitted to forced steps and ramps. A fit to steps alone gave a third of the ramp
 dependence, so the ramps are in the fit.
+
+## 60 A false path left the first synchroniser flop unconstrained
+
+The first constraints of the flow declared `set_false_path -from [get_ports hit]`, and
+`check_setup` then reported the D pin of `hit_meta` as an unconstrained endpoint, so the wire from
+the port could have any length. The false path was replaced by `set_false_path -hold` and a
+`set_max_delay -ignore_clock_latency` from `hit`, and `check_setup` is clean.
+
+## 61 A half-period bound on hit hid the clocked paths
+
+The first maximum delay on `hit` was 2.5 ns. The 1 ns input delay counts against it, so that path
+set the worst setup slack (1.216 ns at the slow corner) and hid the clocked paths. The bound is now
+one period, 5 ns, and the worst setup slack again comes from a clocked path.
+
+## 62 The reset test counted unknown outputs as one
+
+The first reset test summed four one-bit flags, so three unknown bits printed as one. A trial that
+dropped the reset of `nhits` showed it. The test now counts the unknown bits with `$countones`, and
+the same trial prints 3.
+
+## 63 The first shot with a hit during rearm never met a rearm pulse
+
+Its echoes were placed from a wrong rearm time, so none fell inside a pulse. A printout of the
+predicted timeline put the second pulse at 75 to 85 ns, and the echoes now fall at 80.35 and
+152.35 ns (inside the pulses) and at 85.35 and 160.15 ns (just after), so both lost and caught
+echoes are checked.

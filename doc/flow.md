@@ -59,37 +59,39 @@ checked for recovery and removal.
 
 ## 4 Results
 
-The figures below come from `signoff sim signoff/bazxing.toml flow --corner tt`, on the routed
-layout with extracted parasitics. The bench has no corners of its own, so tt only names the run.
-ORFS ran with its default seed, and a separate `make flow` gave the same five figures.
+The figures below come from the `flow` bench of the CI run of commit 15c1073, on the routed layout
+with extracted parasitics, and a separate `make flow` gave the same five figures. The bench has no
+corners of its own, so tt only names the run. ORFS ran with its default seed.
 
 | figure | value | limit | command |
 |---|---|---|---|
-| setup_slack_slow_ns | 3.121 ns | at least 0 | `worst_slack -max`, slow session of flow/timing.tcl |
-| hold_slack_slow_ns | 0.297 ns | at least 0 | `worst_slack -min`, slow session of flow/timing.tcl |
-| setup_slack_fast_ns | 3.639 ns | at least 0 | `worst_slack -max`, fast session of flow/timing.tcl |
-| hold_slack_fast_ns | 0.125 ns | at least 0 | `worst_slack -min`, fast session of flow/timing.tcl |
+| setup_slack_slow_ns | 2.676 ns | at least 0 | `worst_slack -max`, slow session of flow/timing.tcl |
+| hold_slack_slow_ns | 0.294 ns | at least 0 | `worst_slack -min`, slow session of flow/timing.tcl |
+| setup_slack_fast_ns | 3.490 ns | at least 0 | `worst_slack -max`, fast session of flow/timing.tcl |
+| hold_slack_fast_ns | 0.124 ns | at least 0 | `worst_slack -min`, fast session of flow/timing.tcl |
 | route_violations | 0 | at most 0 | `detailed_route`, detailedroute__route__drc_errors in 5_2_route.json |
 
-The worst setup path at both corners runs from the `nhits[0]` flop to its output port. The worst
-hold path at both corners is the direct connection from `hit_meta` to `hit_sync`.
+The worst setup path at both corners runs from the `start` port into the window counter. The hold
+path was not read from the logs of this run. Before the window was added, the worst hold path at
+both corners was the direct connection from `hit_meta` to `hit_sync`, with 0.297 and 0.125 ns.
 
-The block has the following size after synthesis and after routing.
+The block has the following size after synthesis (`make flow`) and after routing (CI run).
 
 | stage | cells | flops | area |
 |---|---|---|---|
-| synthesis (synth_stat.txt) | 61 | 14 | 1167 um² |
-| routed, without fill | 77 | 14 | 1288 um² (11 % of the core) |
+| synthesis (synth_stat.txt) | 105 | 22 | 1950 um² |
+| routed, without fill (6_report.json) | 133 | 22 | 2179 um² (19 % of the core) |
 
-The routed count contains 3 clock buffers and 14 buffers from port buffering and timing repair.
-Fill takes 2851 further cells.
+The routed count contains 5 clock buffers, 2 clock inverters and 24 buffers from timing repair.
+Fill takes 2613 further cells.
 
-`make flow` took 126 s of wall time and 150 s of CPU time (125 s user, 25 s system) with
-NUM_CORES of 2. Detailed routing, pin access during global routing and the clock tree take most of
-it.
+Before the window was added, `make flow` took 126 s of wall time and 150 s of CPU time (125 s user,
+25 s system) with NUM_CORES of 2. Detailed routing, pin access during global routing and the clock
+tree take most of it.
 
 ## 5 Layout
 
-The routed block is shown below with its power ring, stripes and pins.
+The routed block is shown below with its power ring, stripes and pins. flow/picture.py scales the
+flow's final_all picture of the `make flow` run to this file.
 
 ![Routed rearm_ctrl](flow_layout.png)

@@ -53,7 +53,8 @@ crossing times of `bo` and `tfast` in its steps and ramps (10 ps rms at tt). A f
 bound stops the bench with an error, which fails both rows.
 
 The parameters fitted at tt are listed below (`make model`, `signoff sim` of the `model` bench at
-tt, schematic with the extracted biquad).
+tt, schematic with the extracted biquad). The `model` bench of the CI run of commit 15c1073 gave
+the same figures.
 
 | group | parameters (SI units) | run |
 |---|---|---|
@@ -83,7 +84,7 @@ and the output latch, so the constant delay that best aligns the two curves is t
 `walk_error_ps` is the largest difference left (half the spread of the differences). The bench also
 prints the difference with both curves referred to the 2 uA echo (`walk_error_from_2u_ps`). The run
 of `make model` at tt (schematic with the extracted biquad) gave the table below, each delay against
-the transistors' 2 uA echo.
+the transistors' 2 uA echo, and the CI run of commit 15c1073 gave the same.
 
 | echo | transistors (ps) | model (ps) | difference (ps) |
 |---|---|---|---|
