@@ -45,8 +45,8 @@ class FitError(RuntimeError):
 # Readers
 # --------------------------------------------------------------------------
 
-def read_table(path, columns):
-    """wrdata of real vectors: pairs of (sweep, value) columns."""
+def load(path, width):
+    """Rows of a wrdata file with `width` numbers each, at least ten of them."""
     path = Path(path)
     if not path.is_file():
         raise FitError(f"{path.name} is missing")
@@ -54,8 +54,14 @@ def read_table(path, columns):
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise FitError(f"{path.name} cannot be read: {error}") from error
-    if data.shape[1] != 2 * len(columns) or data.shape[0] < 10:
-        raise FitError(f"{path.name} has {data.shape[1]} columns and {data.shape[0]} rows, not {2 * len(columns)} columns")
+    if data.shape[1] != width or data.shape[0] < 10:
+        raise FitError(f"{path.name} has {data.shape[1]} columns and {data.shape[0]} rows, not {width} columns")
+    return data
+
+
+def read_table(path, columns):
+    """wrdata of real vectors: pairs of (sweep, value) columns."""
+    data = load(path, 2 * len(columns))
     table = {"sweep": data[:, 0]}
     for index, name in enumerate(columns):
         table[name] = data[:, 2 * index + 1]
@@ -64,15 +70,7 @@ def read_table(path, columns):
 
 def read_complex(path, columns):
     """wrdata of complex vectors: (frequency, real, imaginary) for each."""
-    path = Path(path)
-    if not path.is_file():
-        raise FitError(f"{path.name} is missing")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise FitError(f"{path.name} cannot be read: {error}") from error
-    if data.shape[1] != 3 * len(columns) or data.shape[0] < 10:
-        raise FitError(f"{path.name} has {data.shape[1]} columns, not {3 * len(columns)}")
+    data = load(path, 3 * len(columns))
     table = {"frequency": data[:, 0]}
     for index, name in enumerate(columns):
         table[name] = data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2]

@@ -59,14 +59,15 @@ noise records at tt, ss_cold, ss_hot and ff_cold. The row counts only early edge
 edge is the outcome that the architecture allows near the threshold.
 
 Everything that is missed is listed in signoff/pending, which CI prints. doc/results.md gives every
-row at every corner as generated from the same run, and doc/datasheet.md is the datasheet made from
-it by `make datasheet`. The drawn biquad is signed off on its own in `signoff run
-signoff/biquad.toml`: zero DRC errors, an LVS match, 2088 fF of extracted wiring and a CMFB phase
-margin of 60.0, 63.5, 71.2 and 52.4 degrees at tt, ss_cold, ss_hot and ff_cold (`biquad_stab`,
-extracted, same CI run). The four planted faults are caught in the same runs: a TIA feedback
-resistor at a tenth of its length by `noise` (376 nA to 596 nA over the corners), a reference diode
-at half width by `power` (30.9 mW at tt), a window that still rearms after it closes by `logic` (113
-failed checks), and a biquad capacitor unit drawn on the wrong side by LVS.
+row at every corner, and doc/datasheet.md is the datasheet made by `make datasheet`. Both are
+generated from the CI run of 7a1025d, whose figures equal those of 15c1073 row for row. The drawn
+biquad is signed off on its own in `signoff run signoff/biquad.toml` (CI run of 15c1073): zero DRC
+errors, an LVS match, 2088 fF of extracted wiring and a CMFB phase margin of 60.0, 63.5, 71.2 and
+52.4 degrees at tt, ss_cold, ss_hot and ff_cold (`biquad_stab`, extracted). The four planted faults
+are caught in that CI run: a TIA feedback resistor at a tenth of its length by `noise` (376 nA to
+596 nA over the corners), a reference diode at half width by `power` (30.9 mW at tt), a window that
+still rearms after it closes by `logic` (113 failed checks), and a biquad capacitor unit drawn on
+the wrong side by LVS.
 
 ## 2 Use
 

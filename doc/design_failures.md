@@ -428,7 +428,8 @@ With the front end and the limiting stages matched stage by stage, the 2 uA echo
 about 80 ps early against the other levels. The stage-4 output crossed at the same time on the
 model and the transistors, and the missing delay was in the converter to CMOS. Its pair and mirror
 slew `bo` slowly, and its inverters are weak near their threshold, so a slow edge crosses late
-(a 0.5 V/ns ramp at stage 4 reaches `tfast` 70 ps later than a 40 V/ns one, converter runs at tt).
+(a 0.5 V/ns ramp at stage 4 reaches `tfast` 70 ps later than a 40 V/ns one, converter runs of the
+`model` bench at tt, schematic).
 The converter is now an integrator into `bo` and an inverter pull that falls off as the cube of
 its overdrive, fitted to forced steps and ramps. A fit to steps alone gave a third of the ramp
 dependence, so the ramps are in the fit.
@@ -436,14 +437,16 @@ dependence, so the ramps are in the fit.
 ## 60 A false path left the first synchroniser flop unconstrained
 
 The first constraints of the flow declared `set_false_path -from [get_ports hit]`, and
-`check_setup` then reported the D pin of `hit_meta` as an unconstrained endpoint, so the wire from
+`check_setup` then reported the D pin of `hit_meta` as an unconstrained endpoint (`flow` bench,
+routed rearm_ctrl before the window was added), so the wire from
 the port could have any length. The false path was replaced by `set_false_path -hold` and a
 `set_max_delay -ignore_clock_latency` from `hit`, and `check_setup` is clean.
 
 ## 61 A half-period bound on hit hid the clocked paths
 
 The first maximum delay on `hit` was 2.5 ns. The 1 ns input delay counts against it, so that path
-set the worst setup slack (1.216 ns at the slow corner) and hid the clocked paths. The bound is now
+set the worst setup slack (1.216 ns at the slow corner, `flow/flow.sh` on a scratch copy of the
+RTL with an 8-bit window input, routed) and hid the clocked paths. The bound is now
 one period, 5 ns, and the worst setup slack again comes from a clocked path.
 
 ## 62 The reset test counted unknown outputs as one
@@ -458,3 +461,29 @@ Its echoes were placed from a wrong rearm time, so none fell inside a pulse. A p
 predicted timeline put the second pulse at 75 to 85 ns, and the echoes now fall at 80.35 and
 152.35 ns (inside the pulses) and at 85.35 and 160.15 ns (just after), so both lost and caught
 echoes are checked.
+
+## 64 A square-law inverter stalled the model on tiny time steps
+
+The first converter of the model pulled its output with tanh(x) abs(tanh(x)). The model walk ran
+at the 20 uA level with time steps of a few attoseconds near 7.12 ns and did not finish in two
+minutes, with the default method and with gear (hand runs of the model at tt). A cube, tanh(x)^3,
+has a smooth derivative through zero, and the same runs finish in seconds. The fit uses the same
+cube law.
+
+## 65 The model gave no operating point from a dead supply
+
+The converter divides by `vdd`, and source stepping starts from 0 V, so the operating point went to
+nan and every transient stopped with a time step too small (hand run of the model at tt). The
+supply in that division is held at 0.1 V or more, which only acts during source stepping.
+
+## 66 The transimpedance plot neared the size limit
+
+The first `ac.png` of the datasheet was 57.8 kB, because eight antialiased curves of 401 points each
+compress poorly. It is saved through a 64-colour palette, which brought it to 18 kB and drops the
+software stamp, so reruns are byte-identical.
+
+## 67 A broken run half rewrote the datasheet
+
+On a copy of a run with one noise file removed, `walk.png` was rewritten before the error stopped
+the generator. The generator now reads and checks every input, and the markers of the datasheet,
+before it writes its first file.

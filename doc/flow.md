@@ -75,7 +75,8 @@ The worst setup path at both corners runs from the `start` port into the window 
 path was not read from the logs of this run. Before the window was added, the worst hold path at
 both corners was the direct connection from `hit_meta` to `hit_sync`, with 0.297 and 0.125 ns.
 
-The block has the following size after synthesis (`make flow`) and after routing (CI run).
+The block has the following size after synthesis (`make flow` on the RTL of commit 15c1073) and
+after routing (CI run of 15c1073).
 
 | stage | cells | flops | area |
 |---|---|---|---|
@@ -85,13 +86,13 @@ The block has the following size after synthesis (`make flow`) and after routing
 The routed count contains 5 clock buffers, 2 clock inverters and 24 buffers from timing repair.
 Fill takes 2613 further cells.
 
-Before the window was added, `make flow` took 126 s of wall time and 150 s of CPU time (125 s user,
+Before the window was added (commit 30d962c), `make flow` took 126 s of wall time and 150 s of CPU time (125 s user,
 25 s system) with NUM_CORES of 2. Detailed routing, pin access during global routing and the clock
 tree take most of it.
 
 ## 5 Layout
 
 The routed block is shown below with its power ring, stripes and pins. flow/picture.py scales the
-flow's final_all picture of the `make flow` run to this file.
+flow's final_all picture of the `make flow` run on the RTL of commit 15c1073 to this file.
 
 ![Routed rearm_ctrl](flow_layout.png)

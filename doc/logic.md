@@ -122,7 +122,8 @@ Both run in Icarus (`iverilog -g2012`) through tb/run_logic.sh, which compiles f
 build/logic and exits non-zero when compilation or simulation fails or a figure is missing. They
 are the command benches `logic` and `reset` of signoff/bazxing.toml, and `make logic` runs both.
 The figures below come from `signoff sim signoff/bazxing.toml logic --corner tt` and
-`signoff sim signoff/bazxing.toml reset --corner tt` (RTL, no corners apply).
+`signoff sim signoff/bazxing.toml reset --corner tt` on commit 3ebc564 (RTL, no corners apply), and
+the CI run of 15c1073 gave the same.
 
 | figure | value | limit |
 |---|---|---|
@@ -132,9 +133,9 @@ The figures below come from `signoff sim signoff/bazxing.toml logic --corner tt`
 
 The planted fault tests/faults/rearm_after_window.patch gates only the taking of a hit with the
 window, so a hit taken in the last holdoff cycles of the window still pulses `rearm` after the
-window has closed. Run with the logic bench on a patched copy, it gives 113 failures in 5985
-checks, found in the echo times, window and random groups.
+window has closed. Run with the logic bench on a patched copy of commit 3ebc564, it gives 113 failures in 5985
+checks (the faults check of the CI run of 15c1073 reports the same 113), found in the echo times, window and random groups.
 
 With the window tied to 200 cycles, `signoff sim signoff/bazxing.toml function --corner tt` gives
 `edge_errors` = 0 and `signoff sim signoff/bazxing.toml echo --corner tt` gives `shift_ps` = 15.2
-(schematic with the extracted biquad).
+(commit 3ebc564, schematic with the extracted biquad).

@@ -118,7 +118,7 @@ reaches its edge within 13 ps of `tfast` at these four levels.
 ## 5 Records
 
 `make model-records` runs the fitted model for echoes of 2, 2.5 and 3 ns FWHM from 2 uA to 50 mA and
-writes doc/model_records.md. From the fit above, the model walk from 2 uA to 20 mA is 156, 268 and
+writes doc/model_records.md. With the parameters fitted above (model), the model walk from 2 uA to 20 mA is 156, 268 and
 363 ps, and to 50 mA it is 343, 483 and 363 ps. The 3 ns echo of 50 mA crosses 226 ps before the
 3 ns echo of 20 mA in the model. None of these is simulated on the transistors.
 
@@ -126,8 +126,8 @@ writes doc/model_records.md. From the fit above, the model walk from 2 uA to 20 
 
 The fault `bias_reference_half` draws the NMOS reference diode at half width, so every vbn mirror
 carries twice its current. The `power` row catches it (30.9 mW against 25 mW at tt). It also moves
-the model. The `model` bench on a copy with the fault at tt (schematic with the extracted biquad)
-gave the figures below.
+the model. The `model` bench on a copy of commit d1a50ef with the fault, at tt (schematic with the extracted
+biquad), gave the figures below. The clean figures are those of the CI run of 15c1073.
 
 | figure | clean | with the fault |
 |---|---|---|
