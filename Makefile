@@ -7,6 +7,7 @@ SHELL       := /bin/bash
 PYTHON      ?= python3
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS     := tt ss_cold ss_hot ff_cold
+EXTRACTED   := build/extracted/biquad_merged.spice
 
 export PDK := ihp-sg13g2
 
@@ -49,11 +50,11 @@ WALK_RUNS := build/signoff/bazxing.sim.walk/spec/walk
 
 # signoff sim exits non-zero on a missed row; the table is printed all the same, and
 # fails only when the bench gave no figures.
-typical: rtl
+typical: rtl $(EXTRACTED)
 	-signoff sim signoff/bazxing.toml walk --corner tt
 	@$(PYTHON) -m meas.report typical $(WALK_RUNS)/tt/post.log
 
-corners: rtl
+corners: rtl $(EXTRACTED)
 	@mkdir -p build/corners
 	for corner in $(CORNERS); do \
 	    signoff sim signoff/bazxing.toml walk --corner $$corner; \
@@ -72,7 +73,7 @@ corners: rtl
 # signoff sim is not used and a missing table fails instead.
 MODEL_RUN := build/model/spec/model/tt
 
-model: rtl build/extracted/biquad_merged.spice
+model: rtl $(EXTRACTED)
 	-signoff sim signoff/bazxing.toml model --corner tt --out build/model
 	@test -f $(MODEL_RUN)/model_walk.md || { echo "make model: the model bench wrote no table" >&2; exit 1; }
 	@cat $(MODEL_RUN)/params.txt
@@ -110,7 +111,7 @@ datasheet:
 # it a layout key, and the schematic until then.
 # Walk with ten mismatch seeds at every corner, about 7,400 CPU seconds, so it
 # runs outside CI and its record is doc/walk_mismatch.md.
-walk-mismatch: rtl build/extracted/biquad_merged.spice
+walk-mismatch: rtl $(EXTRACTED)
 	@mkdir -p build/walk_mismatch
 	for corner in $(CORNERS); do \
 	    signoff sim signoff/bazxing.toml walk --corner $$corner --samples 10 \
@@ -124,20 +125,20 @@ walk-mismatch: rtl build/extracted/biquad_merged.spice
 CROSSED       := ff_hot_low ss_passive_fast ff_passive_slow
 CROSSED_BENCH := function frontend ac stab startup arming walk arming_late
 
-crossed: rtl build/extracted/biquad_merged.spice
+crossed: rtl $(EXTRACTED)
 	@mkdir -p build/crossed
 	for corner in $(CROSSED); do for bench in $(CROSSED_BENCH); do echo "$$bench $$corner"; done; done | \
 	    xargs -P 6 -n 2 sh -c 'signoff sim benches/crossed.toml $$0 --corner $$1 --samples 0 \
 	        --out build/crossed/$$0.$$1 > build/crossed/$$0.$$1.log 2>&1; echo "signoff sim $$0 at $$1: exit $$?"'
 
-layout: rtl build/biquad.gds build/extracted/biquad_merged.spice
+layout: rtl build/biquad.gds $(EXTRACTED)
 	signoff run signoff/biquad.toml
 	signoff run signoff/bazxing.toml
 
 build/biquad.gds: layout/biquad.py layout/pcell.py
 	$(PYTHON) layout/biquad.py
 
-build/extracted/biquad_merged.spice: build/biquad.gds layout/merge.py cells/biquad.spice
+$(EXTRACTED): build/biquad.gds layout/merge.py cells/biquad.spice
 	signoff extract signoff/biquad.toml biquad
 	$(PYTHON) layout/merge.py build/extracted/biquad.spice $@
 
@@ -153,7 +154,7 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl build/biquad.gds build/extracted/biquad_merged.spice
+signoff: rtl build/biquad.gds $(EXTRACTED)
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \

@@ -48,11 +48,20 @@ def show(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def band_rms(frequency, density, band=NOISE_BAND):
+def in_band(frequency, density, band=NOISE_BAND):
+    """Frequency and density inside the band, refused unless the sweep spans it."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.size == 0 or frequency[0] > band[0] * 1.001 or frequency[-1] < band[1] * 0.999:
+        raise MeasureError(f"the noise sweep does not span {band[0]:.3g} Hz to {band[1]:.3g} Hz")
     keep = (frequency >= band[0] * 0.999) & (frequency <= band[1] * 1.001)
     if keep.sum() < 10:
-        raise MeasureError("the noise sweep does not cover the band")
-    return waveform.integrate(frequency[keep], density[keep])
+        raise MeasureError("the noise sweep has fewer than ten points in the band")
+    return frequency[keep], density[keep]
+
+
+def band_rms(frequency, density, band=NOISE_BAND):
+    return waveform.integrate(*in_band(frequency, density, band))
 
 
 # --------------------------------------------------------------------------
@@ -320,8 +329,7 @@ def arming_late():
     base = float(np.interp(3e-9, pair["time"], lobe))
     _, level = waveform.peak(pair["time"], np.abs(lobe - base), after=4e-9)
     spectrum = waveform.read_wrdata(folder() / "arming_pair_noise.txt", ["onoise"])
-    keep = (spectrum["time"] >= NOISE_BAND[0]) & (spectrum["time"] <= NOISE_BAND[1] * 1.001)
-    frequency, density = spectrum["time"][keep], spectrum["onoise"][keep]
+    frequency, density = in_band(spectrum["time"], spectrum["onoise"])
     rms = waveform.integrate(frequency, density)
     crossing_rate = waveform.integrate(frequency, density * frequency) / rms
     show("pair_lobe_mv", level * 1e3)
@@ -332,8 +340,7 @@ def arming_late():
     echo = pair["pa_p"] - pair["pa_n"]
     echo = echo - float(np.interp(3e-9, pair["time"], echo))
     comparator = waveform.read_wrdata(folder() / "arming_noise.txt", ["onoise"])
-    keep = (comparator["time"] >= NOISE_BAND[0]) & (comparator["time"] <= NOISE_BAND[1] * 1.001)
-    noise_frequency, noise_density = comparator["time"][keep], comparator["onoise"][keep]
+    noise_frequency, noise_density = in_band(comparator["time"], comparator["onoise"])
     noise_rms = waveform.integrate(noise_frequency, noise_density)
     ideal = matched.matched_snr(pair["time"], echo, noise_frequency, noise_density)
     rate = matched.crossing_rate(pair["time"], echo, noise_frequency, noise_density)

@@ -162,3 +162,26 @@ def test_ac_refuses_a_tia_off_its_operating_point(tmp_path, monkeypatch, log, me
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError, match=message):
         post.ac()
+
+
+# --------------------------------------------------------------------------
+# Noise band
+# --------------------------------------------------------------------------
+
+def test_flat_noise_over_the_band():
+    spectrum = waveform.read_wrdata(CASES / "noise_flat.txt", ["onoise"])
+    rms = post.band_rms(spectrum["time"], spectrum["onoise"])
+    assert rms == pytest.approx(10e-9 * math.sqrt(10e9 - 1e6), rel=1e-6)
+
+
+def test_noise_sweep_cut_at_1ghz_fails():
+    spectrum = waveform.read_wrdata(CASES / "noise_flat_truncated.txt", ["onoise"])
+    with pytest.raises(MeasureError, match="does not span"):
+        post.band_rms(spectrum["time"], spectrum["onoise"])
+
+
+def test_noise_sweep_starting_late_fails():
+    spectrum = waveform.read_wrdata(CASES / "noise_flat.txt", ["onoise"])
+    late = spectrum["time"] >= 10e6
+    with pytest.raises(MeasureError, match="does not span"):
+        post.in_band(spectrum["time"][late], spectrum["onoise"][late])
