@@ -11,7 +11,7 @@ EXTRACTED   := build/extracted/biquad_merged.spice
 
 export PDK := ihp-sg13g2
 
-.PHONY: all rtl logic flow tables typical corners walk-mismatch crossed layout model model-records datasheet test unit signoff clean
+.PHONY: all rtl logic flow tables typical corners walk-mismatch walk-width crossed layout model model-records datasheet test unit signoff clean
 
 all: rtl
 
@@ -120,6 +120,18 @@ walk-mismatch: rtl $(EXTRACTED)
 	done
 	$(PYTHON) -m meas.report mismatch $(foreach c,$(CORNERS),build/walk_mismatch/$(c)) > doc/walk_mismatch.md
 	@cat doc/walk_mismatch.md
+
+# Walk with 2 ns and 3 ns echoes at tt and ss_hot, outside CI, recorded in
+# doc/walk_width.md. The sigma of each FWHM is FWHM / 2.3548.
+walk-width: rtl $(EXTRACTED)
+	@mkdir -p build/walk_width
+	for sigma in 0.8493n 1.2740n; do \
+	    signoff sim signoff/bazxing.toml walk --corner tt,ss_hot --at sigma=$$sigma -j 2 \
+	        --out build/walk_width/$$sigma > build/walk_width/$$sigma.log 2>&1; \
+	    echo "signoff sim walk at sigma $$sigma: exit $$?"; \
+	done
+	$(PYTHON) -m meas.report widths build/walk_width/0.8493n build/walk_width/1.2740n > doc/walk_width.md
+	@cat doc/walk_width.md
 
 # Crossed corners, outside CI, recorded in doc/crossed_corners.md
 CROSSED       := ff_hot_low ss_passive_fast ff_passive_slow

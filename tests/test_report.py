@@ -55,3 +55,23 @@ def test_window_without_the_lobe_fails(tmp_path):
     late = "d_ns = 2.5068\ndecision_ns = 2.4322\nd_after_decision_ns = 0.0746\n"
     with pytest.raises(SystemExit, match="lobe_20m_ns"):
         report.window([spec_folder(tmp_path, late, "walk_pp_ps = 255.6\n")])
+
+
+def width_run(root, sigma, corners):
+    for corner in corners:
+        where = root / "spec" / "walk" / f"{corner}_sigma_{sigma}"
+        where.mkdir(parents=True)
+        (where / "post.log").write_text((CASES / "walk_post.log").read_text())
+    return root
+
+
+def test_widths_name_the_fwhm_of_each_sigma(tmp_path, capsys):
+    report.widths([width_run(tmp_path / "a", "0.8493n", ["tt"]), width_run(tmp_path / "b", "1.2740n", ["ss_hot"])])
+    rows = [line for line in capsys.readouterr().out.split("\n") if line.startswith("| ") and "ns |" in line]
+    assert rows[0].startswith("| 2.0 ns | tt |") and rows[0].endswith("| 661 ps |")
+    assert rows[1].startswith("| 3.0 ns | ss_hot |")
+
+
+def test_widths_without_a_run_fails(tmp_path):
+    with pytest.raises(SystemExit, match="did not run"):
+        report.widths([tmp_path])
