@@ -49,11 +49,11 @@ WALK_RUNS := build/signoff/bazxing.sim.walk/spec/walk
 
 # signoff sim exits non-zero on a missed row; the table is printed all the same, and
 # fails only when the bench gave no figures.
-typical: rtl
+typical: rtl build/extracted/biquad_merged.spice
 	-signoff sim signoff/bazxing.toml walk --corner tt
 	@$(PYTHON) -m meas.report typical $(WALK_RUNS)/tt/post.log
 
-corners: rtl
+corners: rtl build/extracted/biquad_merged.spice
 	@mkdir -p build/corners
 	for corner in $(CORNERS); do \
 	    signoff sim signoff/bazxing.toml walk --corner $$corner; \
@@ -137,9 +137,11 @@ layout: rtl build/biquad.gds build/extracted/biquad_merged.spice
 build/biquad.gds: layout/biquad.py layout/pcell.py
 	$(PYTHON) layout/biquad.py
 
-build/extracted/biquad_merged.spice: build/biquad.gds layout/merge.py cells/biquad.spice
-	signoff extract signoff/biquad.toml biquad
-	$(PYTHON) layout/merge.py build/extracted/biquad.spice $@
+# Magic's netlist, one instance a finger, goes to its own folder, and the
+# merge gives the netlist that both configurations simulate.
+build/extracted/biquad_merged.spice: build/biquad.gds layout/merge.py layout/extract.toml cells/biquad.spice
+	signoff extract layout/extract.toml biquad --to build/extracted/magic
+	$(PYTHON) layout/merge.py build/extracted/magic/biquad.spice $@
 
 doc/biquad_layout.png: build/biquad.gds layout/plot.py
 	$${PYTHON_EXE:-python3} layout/plot.py
