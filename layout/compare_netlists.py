@@ -9,6 +9,7 @@ device: one drawn transistor taken from Magic's netlist, simulated finger by
 finger, merged with ng and merged with m, at tt.
 biquad: the biquad alone in AC and noise on Magic's netlist, the ng merge
 and the m merge (build/extracted/biquad_merged.spice), at tt.
+fringe: outer fringe that each schematic cell's ng devices lack.
 Runs go to OUT (default build/netlist), two ngspice processes at a time.
 """
 
@@ -310,6 +311,12 @@ def at(frequency, response, target):
     raise CompareError(f"{target} Hz is outside the sweep")
 
 
+def signed(value, digits=4):
+    """Fixed-point text that shows no minus sign on a rounded zero."""
+    text = f"{value:+.{digits}f}"
+    return text.replace("-", "+") if float(text) == 0 else text
+
+
 def biquad(out):
     folder = out / "biquad"
     folder.mkdir(parents=True, exist_ok=True)
@@ -353,23 +360,58 @@ def biquad(out):
             error = 100 * (abs(second) / abs(first) - 1)
             phase = math.degrees(math.remainder(math.atan2(second.imag, second.real)
                                                 - math.atan2(first.imag, first.real), 2 * math.pi))
-            print(f"| {target / 1e6:g} | {abs(first):.4f} | {abs(second):.4f} | {error:+.3f} | {phase:+.3f} |")
+            print(f"| {target / 1e6:g} | {abs(first):.4f} | {abs(second):.4f} | {signed(error)} | {signed(phase)} |")
         errors = [abs(abs(b) / abs(a) - 1) for a, b in zip(reference, response)]
         phases = [abs(math.degrees(math.remainder(math.atan2(b.imag, b.real) - math.atan2(a.imag, a.real),
                                                   2 * math.pi))) for a, b in zip(reference, response)]
         worst = max(range(len(errors)), key=errors.__getitem__)
-        print(f"largest magnitude error 1 MHz to 1 GHz: {100 * errors[worst]:.3f} % at "
-              f"{frequency[worst] / 1e6:.4g} MHz, largest phase difference {max(phases):.3f} deg")
+        print(f"largest magnitude error 1 MHz to 1 GHz: {100 * errors[worst]:.2e} % at "
+              f"{frequency[worst] / 1e6:.4g} MHz, largest phase difference {max(phases):.2e} deg")
         print()
 
 
+# --------------------------------------------------------------------------
+# Schematic cells
+# --------------------------------------------------------------------------
+
+# outer fringe per um of finger width on each side, as the kit's cards give it for ng=1
+FRINGE_PER_UM = {"sg13_lv_nmos": 2e-16, "sg13_lv_pmos": 1e-16}
+SCHEMATIC_MOS = re.compile(r"^(x\S+)\s+(?:\S+\s+){4}(sg13_lv_[np]mos)\s+(.*)$", re.I)
+
+
+def fringe(out):
+    """Outer fringe that a schematic device with ng fingers lacks against ng drawn fingers."""
+    print("| Cell | Devices with ng > 1 | Fringe lacking, both sides (fF) | Largest device | Its share (fF) |")
+    print("|---|---|---|---|---|")
+    for path in sorted((ROOT / "cells").glob("*.spice")):
+        devices = []
+        for line in path.read_text().split("\n"):
+            found = SCHEMATIC_MOS.match(line.strip())
+            if not found:
+                continue
+            name, model, rest = found.groups()
+            values = dict(word.split("=", 1) for word in rest.split() if "=" in word)
+            count = int(values.get("ng", "1"))
+            multiplier = int(values.get("m", "1"))
+            if count < 2:
+                continue
+            finger_um = merge.number(values["w"]) / count * 1e6
+            lacking = 2 * (count - 1) * FRINGE_PER_UM[model] * finger_um * multiplier
+            devices.append((lacking, name))
+        if not devices:
+            continue
+        total = sum(lacking for lacking, _ in devices)
+        largest = max(devices)
+        print(f"| {path.stem} | {len(devices)} | {total * 1e15:.0f} | {largest[1]} | {largest[0] * 1e15:.1f} |")
+
+
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in ("device", "biquad"):
+    if len(argv) not in (2, 3) or argv[1] not in ("device", "biquad", "fringe"):
         print(__doc__, file=sys.stderr)
         return 2
     out = Path(argv[2]) if len(argv) == 3 else ROOT / "build" / "netlist"
     try:
-        {"device": device, "biquad": biquad}[argv[1]](out.resolve())
+        {"device": device, "biquad": biquad, "fringe": fringe}[argv[1]](out.resolve())
     except (CompareError, merge.MergeError) as error:
         print(f"compare_netlists.py: {error}", file=sys.stderr)
         return 1
