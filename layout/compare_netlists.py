@@ -160,8 +160,8 @@ alter vg acmag=1
 ac lin 1 1meg 1meg
 let gm_ms = abs(real(i(vd)))*1e3
 let cgg_ff = abs(imag(i(vg)))/(2*pi*1e6)*1e15
-let cgd_ff = abs(imag(i(vd)))/(2*pi*1e6)*1e15
-print gm_ms cgg_ff cgd_ff
+let cdg_ff = abs(imag(i(vd)))/(2*pi*1e6)*1e15
+print gm_ms cgg_ff cdg_ff
 alter vg acmag=0
 alter vd acmag=1
 ac lin 1 1meg 1meg
@@ -177,7 +177,7 @@ print css_ff
 .end
 """
 
-DEVICE_FIGURES = ["id_ua", "gm_ms", "gds_ms", "cgg_ff", "cgd_ff", "cdd_ff", "css_ff"]
+DEVICE_FIGURES = ["id_ua", "gm_ms", "gds_ms", "cgg_ff", "cdg_ff", "cdd_ff", "css_ff"]
 
 
 def device(out):
