@@ -124,9 +124,20 @@ All other blocks are schematics. The figures are listed below.
 | Least CMFB phase margin (deg)    | biquad_stab | 59.999 | 54.742 | 59.999 |
 
 Magic's netlist and the merge with m agree in the AC figures to every digit printed. Their walk
-differs by 0.33 ps, and no single delay by
-more than 0.4 ps of its 5.1 to 5.3 ns, which is within the transient tolerance (reltol 1e-4), because
-the two netlists take different time steps.
+differs by 0.33 ps, and no single delay by more than 0.4 ps of its 5.1 to 5.3 ns, which is within
+the transient tolerance (reltol 1e-4), because the two netlists take different time steps.
+
+The walk and ac benches were also run at the other corners on the merged netlist (commit d35c9e1,
+same netlist and configurations), and the walk on the earlier ng merge as well, with the figures
+below. At ff_cold the 20 mA echo comes 145 ps later with the fringe of every finger, which shortens
+the walk by 71 ps.
+
+| Corner | Walk, merged with m (ps) | Walk, ng merge (ps) | Peak transimpedance (kohm) | Upper corner (MHz) | Input noise (nA rms) |
+|---|---|---|---|---|---|
+| tt      | 248.27 | 255.66 | 17.798 | 287.54 | 91.313 |
+| ss_cold | 247.11 | 247.32 | 17.928 | 282.44 | 77.619 |
+| ss_hot  | 255.99 | 263.06 | 12.693 | 281.97 | 118.44 |
+| ff_cold | 162.82 | 233.73 | 22.367 | 299.29 | 74.808 |
 
 The CPU time of one `signoff sim` command at tt is listed below, measured with /usr/bin/time as
 user plus system seconds, including signoff's own extraction and match of the biquad. Every run
