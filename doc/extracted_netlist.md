@@ -54,7 +54,7 @@ now (m), and the ng instance on a copy of the kit's models in which cfrw is not 
 VSG = 0.5 V and VSD = 0.6 V with source and body on one net, as drawn. Capacitances are taken from
 the imaginary part of the terminal currents at 1 MHz with one terminal driven, so Cdg is the drain
 current for a gate drive. The results are listed below (model, kit tt, fingers
-from the extracted layout, commit afeaa13).
+from the extracted layout, commit b9b6acf).
 
 | Device | Fingers | Netlist | ID (uA) | gm (mS) | gds (mS) | Cgg (fF) | Cdg (fF) | Cdd (fF) | Css (fF) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -81,7 +81,7 @@ four digits printed.
 and on the merged netlist, with the bench of benches/blocks/biquad_ac.spice: 100 uA bias references,
 each input driven through 200 ohm from half of the differential source, and 40 fF on each output.
 The AC sweep runs from 1 MHz to 1 GHz at 100 points a decade. The operating point and noise are
-listed below (extracted layout, kit tt, commit afeaa13).
+listed below (extracted layout, kit tt, commit b9b6acf).
 
 | Netlist | Supply (mA) | Output common mode (V) | Input noise at 100 MHz (nV/rtHz) | Input noise 1 MHz to 1 GHz (uV rms) |
 |---|---|---|---|---|
@@ -109,11 +109,12 @@ trace in the response.
 
 ## 5 Channel and Block Sign-off
 
-The channel and block benches were run at tt with `signoff sim` on each netlist. The merged netlist
-runs from signoff/bazxing.toml and signoff/biquad.toml at commit 26ad354, whose merge and
-configurations are those of afeaa13. Magic's netlist and the earlier ng merge (layout/merge.py of
-commit 7c99192) run from copies of these files in build/ that differ only in the `extracted` key.
-All other blocks are schematics. The figures are listed below.
+The channel and block benches were run at tt with `signoff sim` on each netlist. The merged
+netlist runs from signoff/bazxing.toml and signoff/biquad.toml. These files and layout/merge.py
+are the same from commit 26ad354 to b9b6acf, and every channel run here was made in that range.
+Magic's netlist and the earlier ng merge (layout/merge.py of commit 7c99192) run from copies of
+these files in build/ that differ only in the `extracted` key. All other blocks are schematics.
+The figures are listed below.
 
 | Figure | Bench | Magic's netlist | Earlier ng merge | Merged with m |
 |---|---|---|---|---|
@@ -127,9 +128,8 @@ Magic's netlist and the merge with m agree in the AC figures to every digit prin
 differs by 0.33 ps, and no single delay by more than 0.4 ps of its 5.1 to 5.3 ns, which is within
 the transient tolerance (reltol 1e-4), because the two netlists take different time steps.
 
-The walk and ac benches were also run at the other corners on the merged netlist (commit d35c9e1,
-same netlist and configurations), and the walk on the earlier ng merge as well, with the figures
-below. At ff_cold the 20 mA echo comes 145 ps later with the fringe of every finger, which shortens
+The walk and ac benches were also run at the other corners on the merged netlist, and the walk on
+the earlier ng merge as well, with the figures below. At ff_cold the 20 mA echo comes 145 ps later with the fringe of every finger, which shortens
 the walk by 71 ps.
 
 | Corner | Walk, merged with m (ps) | Walk, ng merge (ps) | Peak transimpedance (kohm) | Upper corner (MHz) | Input noise (nA rms) |
@@ -174,7 +174,7 @@ mismatch run was made on either netlist for this comparison.
 The same card divides the fringe of every schematic device with ng greater than one.
 `python3 layout/compare_netlists.py fringe` estimates, for each cell, the outer fringe that its ng
 devices lack against the same fingers drawn, as 2 (ng - 1) cfrw w/ng on both gate edges. The
-figures below are from the schematics at commit afeaa13.
+figures below are from the schematics at commit b9b6acf.
 
 | Cell | Devices with ng > 1 | Fringe lacking (fF) | Largest device | Its share (fF) |
 |---|---|---|---|---|
