@@ -28,7 +28,7 @@ import merge  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 MAGIC = ROOT / "build" / "extracted" / "magic" / "biquad.spice"
 MERGED = ROOT / "build" / "extracted" / "biquad_merged.spice"
-KIT = Path(os.environ.get("PDK_ROOT", "/nokit")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+KIT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 OSDI = ["psp103", "psp103_nqs", "r3_cmc", "mosvar"]
 WORKERS = 2
 
@@ -51,6 +51,8 @@ class CompareError(RuntimeError):
 # --------------------------------------------------------------------------
 
 def spiceinit(folder):
+    if not os.environ.get("PDK_ROOT"):
+        raise CompareError("PDK_ROOT is not set")
     lines = ["set num_threads=1", "set ng_nomodcheck"]
     for name in OSDI:
         path = KIT / "osdi" / f"{name}.osdi"

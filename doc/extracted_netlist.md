@@ -14,7 +14,9 @@ resistors, the 336 wiring capacitors) is copied unchanged.
 Both configurations simulate the merged netlist, build/extracted/biquad_merged.spice, through a
 `[[cell]]` with `extracted` in signoff/bazxing.toml and signoff/biquad.toml. In the match that
 signoff runs on a project's own netlist, the merged netlist and the schematic match uniquely
-(`biquad_stab` run of signoff/biquad.toml at tt). The Makefile builds the netlist before every
+(`biquad_stab` run of signoff/biquad.toml at tt), and the pex check of signoff/biquad.toml
+passes on it with 2088 fF of wiring (`signoff run signoff/biquad.toml --only pex`, commit
+b9b6acf's netlist and configuration). The Makefile builds the netlist before every
 target that runs a channel bench, including `typical` and `corners`.
 
 layout/extract.toml is an extraction configuration only and is never signed off. It is needed
