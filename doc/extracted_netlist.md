@@ -167,8 +167,9 @@ The merge was checked for the other ways in which a merged instance can differ f
 
 The dummies have all four terminals on vss, so neither of the first two items moved a figure of the
 biquad. In a mismatch run Magic's netlist draws every finger apart. Its threshold and mobility
-spread then equals that of a merged instance, but its 2 nm length draws average over the fingers,
-about six times less than the single draw of either merge (0.67 % of L 0.3 um for one draw). No
+spread then equals that of a merged instance, but its 2 nm length draws average over the fingers, which
+shrinks their effect by the square root of the finger count (six for 36 fingers) against the
+single draw of either merge (0.67 % of L 0.3 um). No
 mismatch run was made on either netlist for this comparison.
 
 ## 7 Schematic Cells
