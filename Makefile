@@ -150,9 +150,11 @@ layout: rtl build/biquad.gds $(EXTRACTED)
 build/biquad.gds: layout/biquad.py layout/pcell.py
 	$(PYTHON) layout/biquad.py
 
-$(EXTRACTED): build/biquad.gds layout/merge.py cells/biquad.spice
-	signoff extract signoff/biquad.toml biquad
-	$(PYTHON) layout/merge.py build/extracted/biquad.spice $@
+# Magic's netlist, one instance a finger, goes to its own folder, and the
+# merge gives the netlist that both configurations simulate.
+$(EXTRACTED): build/biquad.gds layout/merge.py layout/extract.toml cells/biquad.spice
+	signoff extract layout/extract.toml biquad --to build/extracted/magic
+	$(PYTHON) layout/merge.py build/extracted/magic/biquad.spice $@
 
 doc/biquad_layout.png: build/biquad.gds layout/plot.py
 	$${PYTHON_EXE:-python3} layout/plot.py
