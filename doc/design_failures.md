@@ -487,3 +487,21 @@ software stamp, so reruns are byte-identical.
 On a copy of a run with one noise file removed, `walk.png` was rewritten before the error stopped
 the generator. The generator now reads and checks every input, and the markers of the datasheet,
 before it writes its first file.
+
+## 68 The merged biquad was lighter than its layout
+
+The finger merge of note 42 wrote one instance with ng, and the kit's model card divides the outer
+fringe capacitance (cfrw) by ng, so PSP gave each merged device the fringe of one finger. Over the
+biquad that left out 899 fF, which gave 12 % more peak transimpedance (19.95 against 17.80 kohm in
+`ac` at tt) and moved the walk by +7 ps at tt and by -71 ps at ff_cold. The junction areas and
+perimeters were not the cause, because PSP divides them by the finger count linearly. The merge now
+writes one instance with m at the finger width and the mean areas and perimeters, which matches
+Magic's one instance a finger within 2e-6 % in AC to 1 GHz (doc/extracted_netlist.md), and both
+configurations simulate it.
+
+## 69 signoff extract copied the merged netlist back
+
+Once signoff/biquad.toml named the merged netlist as its own extraction, `signoff extract` on that
+configuration copied the merged file to build/extracted/biquad.spice instead of writing Magic's,
+and the merge then stopped on its `m`. Magic's netlist is now extracted through layout/extract.toml
+into build/extracted/magic.
