@@ -126,22 +126,30 @@ def echo():
 # --------------------------------------------------------------------------
 
 WALK_PEAK = 6e-9
+WALK_VECTORS = ["tout", "in", "tcmp", "tfast", "fmid", "cg", "pc"]
+WALK_GATES = ["in", "fmid", "cg", "pc"]
 
 
 def walk():
     vdd = supply()
-    delays, peaks = {}, {}
+    delays, peaks, lows, gates = {}, {}, {}, {}
     for label in WALK_LEVELS:
-        data = waveform.read_wrdata(folder() / f"walk_{label}.txt", ["tout", "in", "tcmp", "tfast"], stop=14e-9)
+        data = waveform.read_wrdata(folder() / f"walk_{label}.txt", WALK_VECTORS, stop=14e-9)
         edge = waveform.first_crossing(data["time"], data["tout"], vdd / 2, "rise", after=WALK_PEAK - 4e-9)
         delays[label] = edge - WALK_PEAK
         peaks[label] = float(np.max(data["in"]))
+        lows[label] = float(np.min(data["in"][data["time"] > WALK_PEAK]))
+        gates[label] = max(float(np.max(data[name])) for name in WALK_GATES)
         show(f"delay_{label.replace('.', 'p')}_ps", delays[label] * 1e12)
         show(f"in_peak_{label.replace('.', 'p')}_v", peaks[label])
     show("in_over_vdd_20m_v", peaks["20m"] - vdd)
+    show("in_low_v", min(lows.values()))
+
+    # Highest gate that follows in, over every level
+    show("gate_max_v", max(gates.values()))
 
     # First lobe of 20 mA at the comparator, which D must not outlast
-    data = waveform.read_wrdata(folder() / "walk_20m.txt", ["tout", "in", "tcmp", "tfast"], stop=14e-9)
+    data = waveform.read_wrdata(folder() / "walk_20m.txt", WALK_VECTORS, stop=14e-9)
     # A comparator that rests high has no rising edge, and its lobe is counted from 0.5 ns.
     time = data["time"]
     opened = WALK_PEAK - 5.5e-9
