@@ -29,8 +29,8 @@ xcr   vcm  vss  cap_cmim     w=20u   l=20u            $ 0.6 pF decoupling
 * input coupling
 xc1p  a1p  inp  cap_cmim     w=26u   l=26u            $ 1 pF, 96 % of the signal onto 47 fF
 xc1n  a1n  inn  cap_cmim     w=26u   l=26u
-xr1p  a1p  vcm  vss rppd     w=0.5u  l=18u            $ 9.4 kohm, 16 MHz coupling corner
-xr1n  a1n  vcm  vss rppd     w=0.5u  l=18u
+xr1p  a1p  vcm  vss rppd     w=0.5u  l=12u            $ 6.3 kohm, 24 MHz coupling corner
+xr1n  a1n  vcm  vss rppd     w=0.5u  l=12u
 
 * stage 1
 xm1a  y1n  a1p  t1   vss sg13_lv_nmos w=20u l=0.13u ng=4    $ gm/ID 12 at L 0.13, 3 mS
@@ -42,8 +42,8 @@ xl1b  vdd  y1p  vss rppd     w=2u    l=15.3u
 * stage 2 coupling
 xc2p  a2p  y1p  cap_cmim     w=18.3u l=18.3u          $ 0.5 pF against 45 fF of stage 2
 xc2n  a2n  y1n  cap_cmim     w=18.3u l=18.3u
-xr2p  a2p  vcm  vss rppd     w=0.5u  l=34.9u          $ 18 kohm, 16 MHz coupling corner
-xr2n  a2n  vcm  vss rppd     w=0.5u  l=34.9u
+xr2p  a2p  vcm  vss rppd     w=0.5u  l=23.3u          $ 12 kohm, 24 MHz coupling corner
+xr2n  a2n  vcm  vss rppd     w=0.5u  l=23.3u
 
 * stage 2
 xm2a  y2n  a2p  t2   vss sg13_lv_nmos w=20u l=0.13u ng=4    $ gm/ID 10.6 at L 0.13, 4 mS
