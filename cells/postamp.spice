@@ -9,7 +9,7 @@
 * The clamp pull in the TIA now takes the large echoes back, so this corner
 * sits at 17 MHz. At 70 MHz it also pulled 632 uA and 2 mA early, and with
 * the pull at 35 MHz its droop on the relaxed biquad lobe made 20 mA cross
-* 300 ps early at ff_cold.
+* 395 ps early at ff_cold.
 xcp   inp  gp   cap_cmim w=31.6u l=31.6u                 $ 1.5 pF, 0.95 of the input at the gate
 xcn   inn  gn   cap_cmim w=31.6u l=31.6u
 xrgp  gp   cm   vss rppd w=1.5u l=31.6u                  $ 5.5 kohm, 17 MHz corner, noise as kT/C

@@ -27,6 +27,9 @@ xcr   vcm  vss  cap_cmim     w=20u   l=20u            $ 0.6 pF decoupling
 * --------------------------------------------------------------------------
 
 * input coupling
+* The first two corners sit at 24 MHz. At 16 MHz, next to the 17 MHz
+* post-amplifier high-pass, the tail of a 20 mA echo still held the input
+* 12 mV off 95 ns later and moved a 10 uA echo by 244 ps at ss_hot.
 xc1p  a1p  inp  cap_cmim     w=26u   l=26u            $ 1 pF, 96 % of the signal onto 47 fF
 xc1n  a1n  inn  cap_cmim     w=26u   l=26u
 xr1p  a1p  vcm  vss rppd     w=0.5u  l=12u            $ 6.3 kohm, 24 MHz coupling corner

@@ -78,7 +78,7 @@ xclp   ref   vss   cap_cmim w=36u l=36u                           $ 1.9 pF
 * current through xrx, and xcx lowers ref by a fixed part of that drop. The
 * tail sets the saturation, so the largest echoes cannot pull the biquad
 * input through zero while the TIA output is still clipped. The coupling
-* takes no charge off ref, so the pull leaves no slow tail on the biquad input.
+* moves no net charge onto ref, so ref returns to its rest with px.
 
 * copy
 xmfc   cpy   in    fbk   vss  sg13_lv_nmos w=1u l=0.13u ng=1     $ 1:14 of xmfs
@@ -94,9 +94,11 @@ xmpr   vpr   vpr   vss   vss  sg13_lv_nmos w=10u l=0.13u ng=2
 xcpr   vpr   vss   cap_cmim w=26u l=26u                           $ 1 pF, holds vpr while pc leaks
 
 * saturating pull
-xmpl   px    pc    pt    vss  sg13_lv_nmos w=20u l=0.13u ng=4    $ about 20 uA at rest
-xmpt   pt    vbn   vss   vss  sg13_lv_nmos w=45u l=0.5u ng=9     $ 450 uA, the saturation
-xrx    vdd   px    vss   rppd w=2u l=9u                           $ 1.2 kohm, 0.54 V at full pull
+xmpl   px    pc    pt    vss  sg13_lv_nmos w=20u l=0.13u ng=4    $ about 40 uA at rest
+xmpt   pt    vbt   vss   vss  sg13_lv_nmos w=40u l=0.5u ng=8     $ 400 uA, the saturation
+xrbt   vbn   vbt   vss   rppd w=0.5u l=20u                        $ 10.5 kohm, keeps the tail's kick off vbn
+xcbt   vbt   vss   cap_cmim w=26u l=26u                           $ 1 pF
+xrx    vdd   px    vss   rppd w=2u l=9u                           $ 1.2 kohm, 0.48 V at full pull
 xcx    px    ref   cap_cmim w=37u l=37u                           $ 2 pF, half of px onto ref
 
 .ends tia

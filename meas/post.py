@@ -162,6 +162,23 @@ def walk():
     show("walk_pp_ps", waveform.span(delays.values()) * 1e12)
 
 
+def large_echo():
+    vdd = supply()
+    delays = {}
+    for label in ["2u", "50m", "200m"]:
+        data = waveform.read_wrdata(folder() / f"large_{label}.txt", ["tout", "in"], stop=14e-9)
+        rises = [edge for edge in waveform.edges(data["time"], data["tout"], vdd / 2, "rise") if edge > WALK_PEAK - 4e-9]
+        name = label.replace(".", "p")
+        show(f"edges_{name}", len(rises))
+        show(f"in_peak_{name}_v", float(np.max(data["in"])))
+        if not rises:
+            raise MeasureError(f"large_echo: no tout edge for {label}")
+        delays[label] = rises[0] - WALK_PEAK
+        show(f"delay_{name}_ps", delays[label] * 1e12)
+    show("lead_50m_ps", (delays["2u"] - delays["50m"]) * 1e12)
+    show("lead_200m_ps", (delays["2u"] - delays["200m"]) * 1e12)
+
+
 def frontend():
     tia, biquad = {}, {}
     for label in ["2u", "20u", "200u", "2m", "20m"]:
@@ -419,6 +436,7 @@ def noise_edges():
 
 BENCHES = {"function": function, "echo": echo, "walk": walk, "ac": ac, "precision": precision,
            "stab": stab, "startup": startup, "arming": arming, "frontend": frontend,
+           "large_echo": large_echo,
            "arming_late": arming_late, "noise_edges": noise_edges}
 
 

@@ -133,3 +133,79 @@ compensation in the later stages stays in the hundreds of picoseconds. Its pull 
 swing and the time for which the limited stages sit at their rails, which move with the corner,
 while the lateness it cancels moves with the room at `in`, which is set by vdd. The walk row stays in
 signoff/pending with the figures of the design before these attempts (256, 248, 262 and 234 ps).
+
+## 7 Attempts with the clamp pull
+
+The third cut takes the pull from the currents that hold `in` (doc/clamp_study, sections 6 and 7),
+and relaxes the couplings after the biquad. Each attempt below was judged on the schematic with the
+extracted biquad. "probe" marks a hand run of the `walk` deck at seven levels (2 µA, 20 µA, 632 µA,
+2 mA, 6.32 mA, 11.2 mA and 20 mA) with internal nodes saved, and its walk spans those seven levels.
+"signoff" marks `signoff sim signoff/bazxing.toml walk` with all nine levels, and the `echo` figure
+is the row's shift of a 10 µA echo 100 ns after 20 mA. The starting point is the walk of the `walk`
+bench at 7c99192 (signoff, tt), 256 ps.
+
+| # | change and reason | run | walk (ps) | kept |
+|---|---|---|---|---|
+| A12 | 1:20 copy of xmck charging a 0.4 pF node that gates a 600 µA tail, whose drop across 900 ohm is coupled onto ref by 4 pF | probe, tt | 298 | no, xmck carries 1 mA of the 14 mA that holds `in` at 20 mA, so only 20 mA was pulled |
+| A13 | copies of xmfs and xmck at 1:14, mirror 1:4 into 0.25 pF with a 4 ns leak, 600 µA tail, 1.2 kohm, 2 pF onto ref | probe, tt | 302 | no, 20 mA pulled 223 ps early while 6.32 mA and 11.2 mA stayed below the pull device's threshold |
+| A13 | the same with the post-amplifier high-pass at 35 MHz, tail 600 µA / 300 µA | probe, tt | 221 / 246 | no |
+| A14 | mirror 1:2, tail 450 µA, high-pass at 35 MHz | probe, tt / ss_cold / ss_hot / ff_cold | 139 / 132 / 115 / 462 | no, 20 mA crossed 395 ps early at ff_cold |
+| A14 | the same with the comparator's first two couplings at 8 MHz | probe, ff_cold | 311 | no |
+| A15 | charge node resting on a replica of the pull device's gate, tail 400 to 500 µA, high-pass at 8 or 17 MHz, first two comparator couplings at 8 MHz | probe, tt / ff_cold, best at 500 µA and 17 MHz | 79 / 76 | no, see A16 |
+| A16 | A15 at 500 µA and 17 MHz with the comparator couplings unchanged at 16 MHz (commit 2331cf7) | signoff, tt / ss_cold / ss_hot / ff_cold | 82 / 120 / 83 / 80 | no, `echo` 60 ps at tt and 244 ps at ss_hot |
+| A17 | A16 with the high-pass at 35 MHz / 8 MHz, to shorten the tail after 20 mA | signoff `echo` ss_hot; probe, ff_cold | `echo` 129 / 271; walk 537 / 174 | no |
+| A18 | A16 with the first two comparator couplings at 32 MHz / 24 MHz | probe, ff_cold; signoff `echo` ss_hot at 24 MHz and 450 µA | 449 / 141; `echo` 110 | no |
+| A19 | A18 at 24 MHz and 450 µA with the leak cut from 4 ns to 2.6 ns (commit 7c24122) | signoff, tt / ss_cold / ss_hot / ff_cold | 144 / 80 / 123 / 136 | no, `echo` met (5.9 ps at tt, 89.8 ps at ss_hot), but `startup` stopped on a too small time step at tt and ff_cold |
+| A20 | A19 with the tail gate fed from vbn through 10.5 kohm and 1 pF, which keeps the tail's kick off vbn and let `startup` run at tt and ff_cold | signoff, tt / ss_cold / ss_hot / ff_cold | 107 / 84 / 85 / 311 | no, the tail now holds its full current through the pull and 20 mA crossed 237 ps early at ff_cold |
+| A21 | A20 with the tail at 400 µA | signoff, tt / ss_cold / ss_hot / ff_cold | 157 / 80 / 137 / 142 | see section 8 |
+
+The delays of A21 are listed below (signoff `walk`, schematic with the extracted biquad, worktree
+state of the commit that adds section 8), in ps from the echo peak to the `tout` edge.
+
+| corner | 2 µA | 6.32 µA | 20 µA | 63.2 µA | 200 µA | 632 µA | 2 mA | 6.32 mA | 20 mA | walk |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 5199 | 5144 | 5133 | 5152 | 5191 | 5198 | 5241 | 5241 | 5290 | 157 |
+| ss_cold | 6026 | 5987 | 5967 | 5989 | 6001 | 5947 | 5981 | 5960 | 6020 | 80 |
+| ss_hot | 6209 | 6153 | 6125 | 6135 | 6169 | 6171 | 6211 | 6204 | 6262 | 137 |
+| ff_cold | 4401 | 4354 | 4356 | 4386 | 4438 | 4450 | 4477 | 4496 | 4445 | 142 |
+
+Three findings shaped the result. First, the current that holds `in` flows in the feedback devices
+(9 mA in xmfs and 4 mA in the stacked pair at the peak of 20 mA at tt, against 1 mA in xmck), so a
+copy of xmck alone does not follow the clamped charge. Second, the pull works by lowering the
+clipped biquad input below the biquad's limit late in the lobe, which leaves the biquad output a
+shallower slope at its crossing. Any coupling after the biquad that droops while the post-amplifier
+output is limited then moves 20 mA early, most at ff_cold, so the post-amplifier high-pass could
+only be relaxed together with the pull and not raised again. Third, the couplings after the biquad
+set the tail that a 20 mA echo leaves for the next one. Three sections near 10 ns (the biquad's
+20 MHz, the post-amplifier at 17 MHz and the comparator at 16 MHz) left the comparator input 12 mV
+off 95 ns after the echo at ss_hot, so the comparator's first two couplings were raised to 24 MHz
+and the pull was shortened.
+
+The walk now lies below the 190 ps aimed at, at all four corners, without mismatch. The largest
+gate that follows `in` is `in` itself (1.425 V at tt, 1.350 V at ss_cold, 1.371 V at ss_hot and
+1.376 V at ff_cold, `gate_max_v`), and the lowest `in` on the return lobe is −0.213 V at ss_hot
+(`in_low_v`).
+
+## 8 Where it stands
+
+A21 is the design in cells/ (TIA pull with a 400 µA tail, post-amplifier high-pass at 17 MHz, first
+two comparator couplings at 24 MHz). The table below gives its other figures (signoff runs,
+schematic with the extracted biquad).
+
+| bench | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| `walk` (ps) | 157 | 80 | 137 | 142 |
+| `echo` shift (ps) | see below | not run | 88.0 | not run |
+| `startup` | stopped on a too small time step at 10.06 µs | not run | not run | 0 errors |
+| `large_echo` lead of 50 mA / 200 mA on 2 µA (ps) | −142 / 940 | not run | not run | not run |
+
+The `startup` stop at tt comes at the end of the supply ramp and moved with the size of the pull's
+tail (450 µA ran, 400 µA stopped), so it is numerical rather than a start-up fault, but the row
+cannot be judged until it runs. The 200 mA echo gives one edge 940 ps before that of 2 µA, because
+the post-amplifier high-pass and the comparator couplings droop during its long limited lobe. The
+pull itself saturates, and 50 mA gives one edge 142 ps after that of 2 µA.
+
+The walk sits 33 to 110 ps under the 190 ps aimed at, without mismatch. The margin to the point
+where the pull lowers the biquad input too far is small at ff_cold: 450 µA of tail made 20 mA cross
+237 ps early there (A20), against 44 ps late at 400 µA. Ten mismatch seeds (`make walk-mismatch`)
+and the crossed corners were not run on A21.
