@@ -95,10 +95,10 @@ xcpr   vpr   vss   cap_cmim w=26u l=26u                           $ 1 pF, holds 
 
 * saturating pull
 xmpl   px    pc    pt    vss  sg13_lv_nmos w=20u l=0.13u ng=4    $ about 40 uA at rest
-xmpt   pt    vbt   vss   vss  sg13_lv_nmos w=40u l=0.5u ng=8     $ 400 uA, the saturation
+xmpt   pt    vbt   vss   vss  sg13_lv_nmos w=42u l=0.5u ng=7     $ 420 uA, the saturation
 xrbt   vbn   vbt   vss   rppd w=0.5u l=20u                        $ 10.5 kohm, keeps the tail's kick off vbn
 xcbt   vbt   vss   cap_cmim w=26u l=26u                           $ 1 pF
-xrx    vdd   px    vss   rppd w=2u l=9u                           $ 1.2 kohm, 0.48 V at full pull
+xrx    vdd   px    vss   rppd w=2u l=9u                           $ 1.2 kohm, 0.5 V at full pull
 xcx    px    ref   cap_cmim w=37u l=37u                           $ 2 pF, half of px onto ref
 
 .ends tia

@@ -157,17 +157,18 @@ bench at 7c99192 (signoff, tt), 256 ps.
 | A18 | A16 with the first two comparator couplings at 32 MHz / 24 MHz | probe, ff_cold; signoff `echo` ss_hot at 24 MHz and 450 µA | 449 / 141; `echo` 110 | no |
 | A19 | A18 at 24 MHz and 450 µA with the leak cut from 4 ns to 2.6 ns (commit 7c24122) | signoff, tt / ss_cold / ss_hot / ff_cold | 144 / 80 / 123 / 136 | no, `echo` met (5.9 ps at tt, 89.8 ps at ss_hot), but `startup` stopped on a too small time step at tt and ff_cold |
 | A20 | A19 with the tail gate fed from vbn through 10.5 kohm and 1 pF, which keeps the tail's kick off vbn and let `startup` run at tt and ff_cold | signoff, tt / ss_cold / ss_hot / ff_cold | 107 / 84 / 85 / 311 | no, the tail now holds its full current through the pull and 20 mA crossed 237 ps early at ff_cold |
-| A21 | A20 with the tail at 400 µA | signoff, tt / ss_cold / ss_hot / ff_cold | 157 / 80 / 137 / 142 | see section 8 |
+| A21 | A20 with the tail at 400 µA (commit 350874d) | signoff, tt / ss_cold / ss_hot / ff_cold | 157 / 80 / 137 / 142 | no, `echo` met (5.9 ps at tt, 88.0 ps at ss_hot) but `startup` stopped again at tt, at the end of the supply ramp |
+| A22 | A20 with the tail at 420 µA | signoff, tt / ss_cold / ss_hot / ff_cold | 108 / 80 / 102 / 237 | yes, see section 8 |
 
-The delays of A21 are listed below (signoff `walk`, schematic with the extracted biquad, worktree
-state of the commit that adds section 8), in ps from the echo peak to the `tout` edge.
+The delays of A22 are listed below (signoff `walk`, schematic with the extracted biquad, worktree
+state of the commit that adds A22), in ps from the echo peak to the `tout` edge.
 
 | corner | 2 µA | 6.32 µA | 20 µA | 63.2 µA | 200 µA | 632 µA | 2 mA | 6.32 mA | 20 mA | walk |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 5199 | 5144 | 5133 | 5152 | 5191 | 5198 | 5241 | 5241 | 5290 | 157 |
-| ss_cold | 6026 | 5987 | 5967 | 5989 | 6001 | 5947 | 5981 | 5960 | 6020 | 80 |
-| ss_hot | 6209 | 6153 | 6125 | 6135 | 6169 | 6171 | 6211 | 6204 | 6262 | 137 |
-| ff_cold | 4401 | 4354 | 4356 | 4386 | 4438 | 4450 | 4477 | 4496 | 4445 | 142 |
+| tt | 5199 | 5144 | 5133 | 5152 | 5191 | 5198 | 5241 | 5225 | 5239 | 108 |
+| ss_cold | 6026 | 5988 | 5967 | 5989 | 6001 | 5946 | 5981 | 5949 | 5956 | 80 |
+| ss_hot | 6209 | 6152 | 6125 | 6135 | 6169 | 6171 | 6211 | 6198 | 6227 | 102 |
+| ff_cold | 4401 | 4354 | 4356 | 4386 | 4438 | 4450 | 4475 | 4471 | 4239 | 237 |
 
 Three findings shaped the result. First, the current that holds `in` flows in the feedback devices
 (9 mA in xmfs and 4 mA in the stacked pair at the peak of 20 mA at tt, against 1 mA in xmck), so a
@@ -181,31 +182,33 @@ set the tail that a 20 mA echo leaves for the next one. Three sections near 10 n
 off 95 ns after the echo at ss_hot, so the comparator's first two couplings were raised to 24 MHz
 and the pull was shortened.
 
-The walk now lies below the 190 ps aimed at, at all four corners, without mismatch. The largest
-gate that follows `in` is `in` itself (1.425 V at tt, 1.350 V at ss_cold, 1.371 V at ss_hot and
+On A22 the largest gate that follows `in` is `in` itself (1.425 V at tt, 1.350 V at ss_cold, 1.371 V at ss_hot and
 1.376 V at ff_cold, `gate_max_v`), and the lowest `in` on the return lobe is −0.213 V at ss_hot
 (`in_low_v`).
 
 ## 8 Where it stands
 
-A21 is the design in cells/ (TIA pull with a 400 µA tail, post-amplifier high-pass at 17 MHz, first
-two comparator couplings at 24 MHz). The table below gives its other figures (signoff runs,
-schematic with the extracted biquad).
+A22 is the design in cells/ (TIA pull with a 420 µA tail on a filtered gate, post-amplifier
+high-pass at 17 MHz, first two comparator couplings at 24 MHz). The table below gives its other
+figures (signoff runs, schematic with the extracted biquad).
 
 | bench | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| `walk` (ps) | 157 | 80 | 137 | 142 |
-| `echo` shift (ps) | see below | not run | 88.0 | not run |
-| `startup` | stopped on a too small time step at 10.06 µs | not run | not run | 0 errors |
-| `large_echo` lead of 50 mA / 200 mA on 2 µA (ps) | −142 / 940 | not run | not run | not run |
+| `walk` (ps) | 108 | 80 | 102 | 237 |
+| `echo` shift (ps) | not run on A22 (5.9 on A21) | not run | 89.2 | not run |
+| `startup` | 0 errors | not run | not run | 0 errors |
+| `large_echo` lead of 50 mA / 200 mA on 2 µA (ps) | 107 / 1122 | not run | not run | not run |
 
-The `startup` stop at tt comes at the end of the supply ramp and moved with the size of the pull's
-tail (450 µA ran, 400 µA stopped), so it is numerical rather than a start-up fault, but the row
-cannot be judged until it runs. The 200 mA echo gives one edge 940 ps before that of 2 µA, because
-the post-amplifier high-pass and the comparator couplings droop during its long limited lobe. The
-pull itself saturates, and 50 mA gives one edge 142 ps after that of 2 µA.
+The walk meets the specification's 250 ps at every corner without mismatch, and the 190 ps aimed at
+everywhere but ff_cold. There the 20 mA echo crosses 162 ps before 2 µA, because the pull lies close
+to the point where it lowers the biquad input too far. The tail sets that point: 400 µA put 20 mA
+44 ps late at ff_cold and 450 µA put it 237 ps early. 400 µA met 190 ps at every corner (A21), but
+`startup` stopped on a too small time step at the end of the supply ramp at tt, while 420 µA runs,
+so the row is numerically fragile near this design. Ten mismatch seeds and the crossed corners were
+not run. At ff_cold the seeds of the second cut added up to 45 ps, so the walk with mismatch is
+expected to exceed 250 ps there.
 
-The walk sits 33 to 110 ps under the 190 ps aimed at, without mismatch. The margin to the point
-where the pull lowers the biquad input too far is small at ff_cold: 450 µA of tail made 20 mA cross
-237 ps early there (A20), against 44 ps late at 400 µA. Ten mismatch seeds (`make walk-mismatch`)
-and the crossed corners were not run on A21.
+Both 50 mA and 200 mA give one edge (`large_echo`, tt). 50 mA comes 107 ps before the 2 µA edge,
+inside the 250 ps sought, while 200 mA comes 1122 ps before it, because the post-amplifier
+high-pass and the comparator couplings droop during its long limited lobe. The pull itself
+saturates. At 200 mA `in` reaches 2.17 V, so the gate of xm1 exceeds 1.65 V above the walk range.
