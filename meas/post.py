@@ -135,22 +135,30 @@ def echo():
 # --------------------------------------------------------------------------
 
 WALK_PEAK = 6e-9
+WALK_VECTORS = ["tout", "in", "tcmp", "tfast", "fmid", "cg", "pc"]
+WALK_GATES = ["in", "fmid", "cg", "pc"]
 
 
 def walk():
     vdd = supply()
-    delays, peaks = {}, {}
+    delays, peaks, lows, gates = {}, {}, {}, {}
     for label in WALK_LEVELS:
-        data = waveform.read_wrdata(folder() / f"walk_{label}.txt", ["tout", "in", "tcmp", "tfast"], stop=14e-9)
+        data = waveform.read_wrdata(folder() / f"walk_{label}.txt", WALK_VECTORS, stop=14e-9)
         edge = waveform.first_crossing(data["time"], data["tout"], vdd / 2, "rise", after=WALK_PEAK - 4e-9)
         delays[label] = edge - WALK_PEAK
         peaks[label] = float(np.max(data["in"]))
+        lows[label] = float(np.min(data["in"][data["time"] > WALK_PEAK]))
+        gates[label] = max(float(np.max(data[name])) for name in WALK_GATES)
         show(f"delay_{label.replace('.', 'p')}_ps", delays[label] * 1e12)
         show(f"in_peak_{label.replace('.', 'p')}_v", peaks[label])
     show("in_over_vdd_20m_v", peaks["20m"] - vdd)
+    show("in_low_v", min(lows.values()))
+
+    # Highest gate that follows in, over every level
+    show("gate_max_v", max(gates.values()))
 
     # First lobe of 20 mA at the comparator, which D must not outlast
-    data = waveform.read_wrdata(folder() / "walk_20m.txt", ["tout", "in", "tcmp", "tfast"], stop=14e-9)
+    data = waveform.read_wrdata(folder() / "walk_20m.txt", WALK_VECTORS, stop=14e-9)
     # A comparator that rests high has no rising edge, and its lobe is counted from 0.5 ns.
     time = data["time"]
     opened = WALK_PEAK - 5.5e-9
@@ -161,6 +169,23 @@ def walk():
     show("lobe_20m_ns", (crossing - start) * 1e9)
     show("d_20m_ns", (delayed - crossing) * 1e9)
     show("walk_pp_ps", waveform.span(delays.values()) * 1e12)
+
+
+def large_echo():
+    vdd = supply()
+    delays = {}
+    for label in ["2u", "50m", "200m"]:
+        data = waveform.read_wrdata(folder() / f"large_{label}.txt", ["tout", "in"], stop=14e-9)
+        rises = [edge for edge in waveform.edges(data["time"], data["tout"], vdd / 2, "rise") if edge > WALK_PEAK - 4e-9]
+        name = label.replace(".", "p")
+        show(f"edges_{name}", len(rises))
+        show(f"in_peak_{name}_v", float(np.max(data["in"])))
+        if not rises:
+            raise MeasureError(f"large_echo: no tout edge for {label}")
+        delays[label] = rises[0] - WALK_PEAK
+        show(f"delay_{name}_ps", delays[label] * 1e12)
+    show("lead_50m_ps", (delays["2u"] - delays["50m"]) * 1e12)
+    show("lead_200m_ps", (delays["2u"] - delays["200m"]) * 1e12)
 
 
 def frontend():
@@ -418,6 +443,7 @@ def noise_edges():
 
 BENCHES = {"function": function, "echo": echo, "walk": walk, "ac": ac, "precision": precision,
            "stab": stab, "startup": startup, "arming": arming, "frontend": frontend,
+           "large_echo": large_echo,
            "arming_late": arming_late, "noise_edges": noise_edges}
 
 
