@@ -1,6 +1,6 @@
 * --------------------------------------------------------------------------
 * tcomp.spice
-* Timing comparator with four limiting stages and delay D
+* Timing comparator with six limiting stages and delay D
 * --------------------------------------------------------------------------
 
 .subckt tcomp inp inn tcmp vbn vbp vdd vss
@@ -89,9 +89,26 @@ xm4t  t4   vbf  vss  vss sg13_lv_nmos w=75u l=0.5u  ng=15   $ 750 uA
 xl4a  vdd  y4n  vss rppd     w=2u    l=6.4u           $ 0.85 kohm, pole 1.5 GHz with the buffer
 xl4b  vdd  y4p  vss rppd     w=2u    l=6.4u
 
+* stages 5 and 6
+* A 2 uA echo left stage 4 short of its limit, and the buffer then switched
+* about 60 ps later than on a limited edge. Two more copies of stage 4 give the
+* buffer a limited edge down to 2 uA. Their gates take the output common mode
+* of the stage ahead directly, and the offset of stage 4 onward is divided by
+* the gain of three stages.
+xg5a  y5n  y4p  t6   vss sg13_lv_nmos w=30u l=0.2u  ng=6    $ as stage 4
+xg5b  y5p  y4n  t6   vss sg13_lv_nmos w=30u l=0.2u  ng=6
+xg5t  t6   vbf  vss  vss sg13_lv_nmos w=75u l=0.5u  ng=15   $ 750 uA
+xl5a  vdd  y5n  vss rppd     w=2u    l=6.4u           $ 0.85 kohm, same common mode as stage 4
+xl5b  vdd  y5p  vss rppd     w=2u    l=6.4u
+xg6a  y6n  y5p  t7   vss sg13_lv_nmos w=30u l=0.2u  ng=6    $ as stage 4
+xg6b  y6p  y5n  t7   vss sg13_lv_nmos w=30u l=0.2u  ng=6
+xg6t  t7   vbf  vss  vss sg13_lv_nmos w=75u l=0.5u  ng=15   $ 750 uA
+xl6a  vdd  y6n  vss rppd     w=2u    l=6.4u           $ 0.85 kohm, buffer input common mode
+xl6b  vdd  y6p  vss rppd     w=2u    l=6.4u
+
 * differential to CMOS
-xm5a  bd   y4p  t5   vss sg13_lv_nmos w=24u l=0.2u  ng=4    $ 8 uA/um, tail room at ss_cold
-xm5b  bo   y4n  t5   vss sg13_lv_nmos w=24u l=0.2u  ng=4
+xm5a  bd   y6p  t5   vss sg13_lv_nmos w=24u l=0.2u  ng=4    $ 8 uA/um, tail room at ss_cold
+xm5b  bo   y6n  t5   vss sg13_lv_nmos w=24u l=0.2u  ng=4
 xm5t  t5   vbf  vss  vss sg13_lv_nmos w=40u l=0.5u  ng=8    $ 400 uA, slews bo at 8 V/ns
 xm5c  bd   bd   vdd  vdd sg13_lv_pmos w=20u l=0.13u ng=4    $ short L for a small bo capacitance
 xm5d  bo   bd   vdd  vdd sg13_lv_pmos w=20u l=0.13u ng=4
@@ -230,6 +247,10 @@ xw4p  y3p  vss  cparasitic c=25f                  $ bottom plate of xc4 and wire
 xw4n  y3n  vss  cparasitic c=25f
 xw5p  y4p  vss  cparasitic c=5f
 xw5n  y4n  vss  cparasitic c=5f
+xw9p  y5p  vss  cparasitic c=5f
+xw9n  y5n  vss  cparasitic c=5f
+xw10p y6p  vss  cparasitic c=5f
+xw10n y6n  vss  cparasitic c=5f
 xw6   bo   vss  cparasitic c=3f                   $ wire to the inverter
 xw7   ra   vss  cparasitic c=3f                   $ ramp wires
 xw8   rb   vss  cparasitic c=3f
