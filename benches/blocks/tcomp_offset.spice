@@ -66,9 +66,11 @@ echo "supply_ma = $&current"
 destroy all
 
 * delay D on the second lobe of a large echo
+* The run ends at 17 ns, because the delayed falling edge comes after 15 ns
+* at the slow corners, where D is about 3 ns.
 alterparam amplitude = 100m
 reset
-tran 5p 15n 0 5p
+tran 5p 17n 0 5p
 let level = 0.5*v(vdd)[0]
 meas tran fast_rise when v(xdut.tfast)=$&level rise=1 td=9n
 meas tran fast_fall when v(xdut.tfast)=$&level fall=1 td=10.5n

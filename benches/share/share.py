@@ -4,7 +4,8 @@
 # --------------------------------------------------------------------------
 """Share of each block in the walk between small echoes.
 
-    python3 benches/share/share.py      the bench, in $SIGNOFF_DIR
+    python3 benches/share/share.py                        the bench, in $SIGNOFF_DIR
+    python3 benches/share/share.py summary CORNER=RUN...  table over corners of finished runs
 
 The whole channel is run first and the biquad output of each echo is kept.
 The post-amplifier and the comparators are then run alone on that recorded
@@ -157,7 +158,7 @@ def bench():
             for node in chain.nodes:
                 late = (found["2u"][node] - found[level][node]) * 1e12
                 print(f"{run}_{node}_2u_after_{level}_ps = {late:.6g}")
-        tables += [f"{run}, 2 uA against {level}A\n\n" + table(found, chain, level) for level in LEVELS[1:]]
+        tables += [f"{run}, 2 uA against {label(level)}\n\n" + table(found, chain, level) for level in LEVELS[1:]]
     (folder / "share.md").write_text("\n".join(tables))
 
 
@@ -173,19 +174,73 @@ def read_first(path):
 # Table
 # --------------------------------------------------------------------------
 
+def label(level):
+    return f"{level[:-1]} {level[-1]}A"
+
+
 def table(found, chain, against):
     """Each block's addition to the lateness of 2 uA against another echo."""
     late = {node: (found["2u"][node] - found[against][node]) * 1e12 for node in chain.nodes}
-    lines = [f"| block | 2 uA after {against}A at its output (ps) | added by the block (ps) |", "|---|---|---|",
-             f"| biquad output | {late['biquad']:.0f} | |"]
+    lines = [f"| block | 2 uA after {label(against)} at its output (ps) | added by the block (ps) |", "|---|---|---|",
+             f"| biquad output | {round(late['biquad']):d} | |"]
     for name, start, end in chain.blocks:
-        lines.append(f"| {name} | {late[end]:.0f} | {late[end] - late[start]:+.0f} |")
+        lines.append(f"| {name} | {round(late[end]):d} | {round(late[end] - late[start]):+d} |")
     return "\n".join(lines) + "\n"
+
+
+# --------------------------------------------------------------------------
+# Summary over corners
+# --------------------------------------------------------------------------
+
+def read_figures(path, run="block"):
+    """Crossings and stage count of a finished run from its printed figures."""
+    figures = {}
+    for line in Path(path).read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name.startswith(run + "_"):
+            figures[name[len(run) + 1:]] = float(value) * 1e-12
+    stages = 0
+    while f"stage{stages + 1}_2u_ps" in figures:
+        stages += 1
+    chain = Chain(stages)
+    found = {}
+    for level in LEVELS:
+        missing = [node for node in chain.nodes if f"{node}_{level}_ps" not in figures]
+        if missing:
+            raise BenchError(f"{path}: no crossing of {', '.join(missing)} for {level}")
+        found[level] = {node: figures[f"{node}_{level}_ps"] for node in chain.nodes}
+    return found, chain
+
+
+def summary(arguments):
+    runs = {}
+    for argument in arguments:
+        corner, _, path = argument.partition("=")
+        runs[corner] = read_figures(Path(path) / "command.log")
+    for against in LEVELS[1:]:
+        print(f"2 uA against {label(against)}, ps added by each block (block runs)\n")
+        print("| block | " + " | ".join(runs) + " |")
+        print("|---|" + "---|" * len(runs))
+        late = [{node: (found["2u"][node] - found[against][node]) * 1e12 for node in chain.nodes}
+                for found, chain in runs.values()]
+        print("| biquad output | " + " | ".join(f"{round(each['biquad']):d}" for each in late) + " |")
+        first = next(iter(runs.values()))[1]
+        for index, (name, _, _) in enumerate(first.blocks):
+            cells = []
+            for each, (_, chain) in zip(late, runs.values()):
+                _, start, end = chain.blocks[index]
+                cells.append(f"{round(each[end] - each[start]):+d}")
+            print(f"| {name} | " + " | ".join(cells) + " |")
+        cells = [f"{round((found['2u']['tout'] - found[against]['tout']) * 1e12):d}" for found, _ in runs.values()]
+        print("| 2 uA after it at tout | " + " | ".join(cells) + " |\n")
 
 
 if __name__ == "__main__":
     try:
-        bench()
+        if len(sys.argv) > 2 and sys.argv[1] == "summary":
+            summary(sys.argv[2:])
+        else:
+            bench()
     except (BenchError, waveform.MeasureError) as error:
         print(f"share: {error}", file=sys.stderr)
         sys.exit(1)
