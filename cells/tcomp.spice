@@ -86,12 +86,12 @@ xr4n  a4n  m3   vss rppd     w=0.5u  l=105u
 xm4a  y4n  a4p  t4   vss sg13_lv_nmos w=30u l=0.2u  ng=6    $ gm/ID 11.6 at L 0.2
 xm4b  y4p  a4n  t4   vss sg13_lv_nmos w=30u l=0.2u  ng=6
 xm4t  t4   vbf  vss  vss sg13_lv_nmos w=75u l=0.5u  ng=15   $ 750 uA
-xl4a  vdd  y4n  vss rppd     w=2u    l=6.4u           $ 0.85 kohm, pole 1.5 GHz with the buffer
+xl4a  vdd  y4n  vss rppd     w=2u    l=6.4u           $ 0.85 kohm, pole 2 GHz with stage 5
 xl4b  vdd  y4p  vss rppd     w=2u    l=6.4u
 
 * stages 5 and 6
 * A 2 uA echo left stage 4 short of its limit, and the buffer then switched
-* about 60 ps later than on a limited edge. Two more copies of stage 4 give the
+* 60 to 80 ps later than on a limited edge. Two more copies of stage 4 give the
 * buffer a limited edge down to 2 uA. Their gates take the output common mode
 * of the stage ahead directly, and the offset of stage 4 onward is divided by
 * the gain of three stages.
