@@ -1,6 +1,6 @@
 * --------------------------------------------------------------------------
 * tcomp.spice
-* Timing comparator with six limiting stages and delay D
+* Timing comparator with four limiting stages and delay D
 * --------------------------------------------------------------------------
 
 .subckt tcomp inp inn tcmp vbn vbp vdd vss
@@ -86,41 +86,12 @@ xr4n  a4n  m3   vss rppd     w=0.5u  l=105u
 xm4a  y4n  a4p  t4   vss sg13_lv_nmos w=30u l=0.2u  ng=6    $ gm/ID 11.6 at L 0.2
 xm4b  y4p  a4n  t4   vss sg13_lv_nmos w=30u l=0.2u  ng=6
 xm4t  t4   vbf  vss  vss sg13_lv_nmos w=75u l=0.5u  ng=15   $ 750 uA
-xl4a  vdd  y4n  vss rppd     w=2u    l=6.4u           $ 0.85 kohm, as stage 3
+xl4a  vdd  y4n  vss rppd     w=2u    l=6.4u           $ 0.85 kohm, pole 1.5 GHz with the buffer
 xl4b  vdd  y4p  vss rppd     w=2u    l=6.4u
 
-* stages 5 and 6
-* A 2 uA echo left stage 4 short of its limit, and the buffer then switched
-* 60 to 80 ps later than on a limited edge. Two more copies of stage 4 give the
-* buffer a limited edge down to 2 uA. They are coupled as stage 4 is, because
-* with their gates on the outputs ahead the operating point was not found at
-* ss_cold for some seeds.
-xc5p  a5p  y4p  cap_cmim     w=22u   l=22u            $ as stage 4
-xc5n  a5n  y4n  cap_cmim     w=22u   l=22u
-xt5p  y4p  m4   vss rppd     w=0.5u  l=38u
-xt5n  y4n  m4   vss rppd     w=0.5u  l=38u
-xr5p  a5p  m4   vss rppd     w=0.5u  l=105u
-xr5n  a5n  m4   vss rppd     w=0.5u  l=105u
-xg5a  y5n  a5p  t6   vss sg13_lv_nmos w=30u l=0.2u  ng=6
-xg5b  y5p  a5n  t6   vss sg13_lv_nmos w=30u l=0.2u  ng=6
-xg5t  t6   vbf  vss  vss sg13_lv_nmos w=75u l=0.5u  ng=15   $ 750 uA
-xl5a  vdd  y5n  vss rppd     w=2u    l=6.4u           $ 0.85 kohm, same common mode as stage 4
-xl5b  vdd  y5p  vss rppd     w=2u    l=6.4u
-xc6p  a6p  y5p  cap_cmim     w=22u   l=22u            $ as stage 4
-xc6n  a6n  y5n  cap_cmim     w=22u   l=22u
-xt6p  y5p  m5   vss rppd     w=0.5u  l=38u
-xt6n  y5n  m5   vss rppd     w=0.5u  l=38u
-xr6p  a6p  m5   vss rppd     w=0.5u  l=105u
-xr6n  a6n  m5   vss rppd     w=0.5u  l=105u
-xg6a  y6n  a6p  t7   vss sg13_lv_nmos w=30u l=0.2u  ng=6
-xg6b  y6p  a6n  t7   vss sg13_lv_nmos w=30u l=0.2u  ng=6
-xg6t  t7   vbf  vss  vss sg13_lv_nmos w=75u l=0.5u  ng=15   $ 750 uA
-xl6a  vdd  y6n  vss rppd     w=2u    l=6.4u           $ 0.85 kohm, buffer input common mode
-xl6b  vdd  y6p  vss rppd     w=2u    l=6.4u
-
 * differential to CMOS
-xm5a  bd   y6p  t5   vss sg13_lv_nmos w=24u l=0.2u  ng=4    $ 8 uA/um, tail room at ss_cold
-xm5b  bo   y6n  t5   vss sg13_lv_nmos w=24u l=0.2u  ng=4
+xm5a  bd   y4p  t5   vss sg13_lv_nmos w=24u l=0.2u  ng=4    $ 8 uA/um, tail room at ss_cold
+xm5b  bo   y4n  t5   vss sg13_lv_nmos w=24u l=0.2u  ng=4
 xm5t  t5   vbf  vss  vss sg13_lv_nmos w=40u l=0.5u  ng=8    $ 400 uA, slews bo at 8 V/ns
 xm5c  bd   bd   vdd  vdd sg13_lv_pmos w=20u l=0.13u ng=4    $ short L for a small bo capacitance
 xm5d  bo   bd   vdd  vdd sg13_lv_pmos w=20u l=0.13u ng=4
@@ -257,12 +228,8 @@ xw3p  y2p  vss  cparasitic c=25f                  $ bottom plate of xc3 and wire
 xw3n  y2n  vss  cparasitic c=25f
 xw4p  y3p  vss  cparasitic c=25f                  $ bottom plate of xc4 and wire
 xw4n  y3n  vss  cparasitic c=25f
-xw5p  y4p  vss  cparasitic c=25f                  $ bottom plate of xc5 and wire
-xw5n  y4n  vss  cparasitic c=25f
-xw9p  y5p  vss  cparasitic c=25f                  $ bottom plate of xc6 and wire
-xw9n  y5n  vss  cparasitic c=25f
-xw10p y6p  vss  cparasitic c=5f
-xw10n y6n  vss  cparasitic c=5f
+xw5p  y4p  vss  cparasitic c=5f
+xw5n  y4n  vss  cparasitic c=5f
 xw6   bo   vss  cparasitic c=3f                   $ wire to the inverter
 xw7   ra   vss  cparasitic c=3f                   $ ramp wires
 xw8   rb   vss  cparasitic c=3f

@@ -40,7 +40,7 @@ set num_threads=1
 op
 let supply_ma = -i(vdd)*1e3
 echo "supply_ma = $&supply_ma"
-foreach device xm1a xm1t xm2a xm2t xm3a xm3t xm4a xm4t xg5a xg5t xg6a xg6t xm5a xm5t
+foreach device xm1a xm1t xm2a xm2t xm3a xm3t xm4a xm4t xm5a xm5t
   let margin = @n.xtcmp.{$device}.nsg13_lv_nmos[vds] - @n.xtcmp.{$device}.nsg13_lv_nmos[vdss]
   let gm = @n.xtcmp.{$device}.nsg13_lv_nmos[gm]*1e3
   let gds = @n.xtcmp.{$device}.nsg13_lv_nmos[gds]*1e3
@@ -62,15 +62,11 @@ let first = mag(v(xtcmp.y1p) - v(xtcmp.y1n))/mag(input)
 let second = mag(v(xtcmp.y2p) - v(xtcmp.y2n))/mag(v(xtcmp.y1p) - v(xtcmp.y1n))
 let third = mag(v(xtcmp.y3p) - v(xtcmp.y3n))/mag(v(xtcmp.y2p) - v(xtcmp.y2n))
 let fourth = mag(v(xtcmp.y4p) - v(xtcmp.y4n))/mag(v(xtcmp.y3p) - v(xtcmp.y3n))
-let fifth = mag(v(xtcmp.y5p) - v(xtcmp.y5n))/mag(v(xtcmp.y4p) - v(xtcmp.y4n))
-let sixth = mag(v(xtcmp.y6p) - v(xtcmp.y6n))/mag(v(xtcmp.y5p) - v(xtcmp.y5n))
-let total = mag(v(xtcmp.y6p) - v(xtcmp.y6n))/mag(input)
+let total = mag(v(xtcmp.y4p) - v(xtcmp.y4n))/mag(input)
 meas ac first_gain find first at=225meg
 meas ac second_gain find second at=225meg
 meas ac third_gain find third at=225meg
 meas ac fourth_gain find fourth at=225meg
-meas ac fifth_gain find fifth at=225meg
-meas ac sixth_gain find sixth at=225meg
 meas ac total_gain find total at=225meg
 meas ac first_peak max first from=50meg to=300meg
 meas ac second_peak max second from=50meg to=300meg
@@ -82,8 +78,6 @@ meas ac first_pole_hz when first_norm=0.7071 fall=1 from=300meg
 meas ac second_pole_hz when second_norm=0.7071 fall=1 from=300meg
 meas ac third_pole_hz when third_norm=0.7071 fall=1 from=300meg
 meas ac fourth_pole_hz when fourth_norm=0.7071 fall=1 from=300meg
-let sixth_norm = sixth/sixth_gain
-meas ac sixth_pole_hz when sixth_norm=0.7071 fall=1 from=300meg
 .endc
 
 .end

@@ -3,16 +3,14 @@
 ## 1 Design
 
 The timing comparator takes the post-amplifier output and turns the first zero crossing of the
-echo into the falling edge of `tfast`. Six resistor-load NMOS limiting stages are followed by a
-differential-to-CMOS buffer and two inverters. Stages 1 to 4 each sit behind their own cap_cmim
-coupling, so the offset of the stage ahead never reaches the next gate. The input and stage 2 couplings have a
+echo into the falling edge of `tfast`. Four resistor-load NMOS limiting stages are followed by a
+differential-to-CMOS buffer and two inverters. Every stage sits behind its own cap_cmim coupling,
+so the offset of the stage ahead never reaches the next gate. The input and stage 2 couplings have a
 16 MHz corner. Those of stages 3 and 4 sit at 4 MHz, because a 20 mA echo holds the limited stages
 for about 6 ns, and a faster corner lets their output droop so far that the echo crosses early.
 Stages 3 and 4 return their gates to the mid-point of the outputs ahead through 20 kΩ taps, which
-keeps the old common mode without a new reference. Stages 5 and 6 are copies of stage 4 that take
-the outputs of the stage ahead directly, so that a 2 µA echo reaches the buffer with a limited edge
-(doc/small_end.md). What remains is the offset of stage 4 onward and the buffer, divided by the gain
-of three stages.
+keeps the old common mode without a new reference. What remains is the offset of
+stage 4 and the buffer, divided by the gain of three stages.
 
 `tfast` is then delayed by D to give `tcmp`. Each edge of `tfast` starts its own ramp (A for the
 rising edge, B for the falling edge): a 34 µA sink discharges a cap_cmim from vdd, and a comparator
@@ -52,23 +50,15 @@ The aim is 1.9 ns to 2.2 ns, which the ± 21 % spread of R·C over the kit corne
 
 ## 4 Results
 
-All figures are from the schematic. Except for the first table, they were taken on the cell with
-four limiting stages and were not rerun with six. Offset and D under mismatch come from
-`tcomp_offset` with seeds 1 to 10 at each corner. The input-referred offset is the spread of the crossing time of a
+All figures are from the schematic. Offset and D under mismatch come from `tcomp_offset` with
+seeds 1 to 10 at each corner. The input-referred offset is the spread of the crossing time of a
 16 mV damped sine (15.9 mV/ns at the first crossing) times that slope.
 
-The offset of the six-stage cell over seeds 1 to 10 is listed below (`signoff sim
-benches/blocks.toml tcomp_offset --samples 10`, cells of ba841ab). At ss_cold seed 4 found no operating
-point, so that corner's figure is over the nine other seeds and the check stands failed.
+A comparator with two more limiting stages, each coupled as stage 4 (55ba5b7, doc/small_end.md),
+gave 0.091, 0.087 and 0.098 mV σ at tt, ss_hot and ff_cold over seeds 1 to 10. At ss_cold seed 9
+found no operating point with it, so the cell keeps four stages.
 
-| corner  | offset σ, six stages (mV) | seeds |
-|---------|---------------------------|-------|
-| tt      | 0.168                     | 1 to 10 |
-| ss_cold | 0.144                     | 1 to 3, 5 to 10 |
-| ss_hot  | 0.196                     | 1 to 10 |
-| ff_cold | 0.158                     | 1 to 10 |
-
-The offset and the crossing-time spread of the four-stage cell at each corner are listed below.
+The offset and the crossing-time spread at each corner are listed below.
 
 | corner  | offset σ (mV) | crossing σ (ps) | crossing delay, nominal (ps) |
 |---------|---------------|-----------------|------------------------------|

@@ -138,35 +138,54 @@ signoff/pending with the figures of the design before these attempts (256, 248, 
 
 The 2 uA echo crossed 90, 153, 128 and 90 ps after the earliest level at tt, ss_cold, ss_hot and
 ff_cold, against at most 60 ps aimed at. Where that lateness arises is found by the `share` bench
-(doc/small_end.md). At tt and ss_hot most of it came from the comparator's buffer, which switched
-slowly on the edge that a 2 uA echo left at stage 4. Each attempt below was judged first by the
-block runs of `share` on the biquad output recorded in the channel at 519a244, then by `walk` at
-every corner (signoff, schematic with the extracted biquad). Figures are the 2 uA delay after 20
-uA at `tout` (block runs) and after the earliest level (walk), in ps.
+(doc/small_end.md). At tt, ss_hot and ff_cold most of it came from the comparator's buffer, which
+switched slowly on the edge that a 2 uA echo left at stage 4. Each attempt below was judged first
+by the block runs of `share` on the biquad output recorded in the channel at 519a244, then by
+`walk` at every corner (signoff, schematic with the extracted biquad). Figures are the 2 uA delay
+after 20 uA at `tout` (block runs) and after the earliest level (walk), in ps.
 
 | # | change and reason | corner | 2 uA after 20 uA, block (ps) | 2 uA after the earliest, walk (ps) | kept |
 |---|---|---|---|---|---|
 | A12 | comparator stage 1 at L 0.2 um and stages 2 to 4 one step longer (0.2 and 0.3 um), W scaled with L, for more output resistance and gain | tt | not run | not run | no, `tcomp_ac` gave 40.5 against 50.2 of gain at 225 MHz (tt) and 24.2 against 39.5 (ss_hot) |
-| A13 | a fifth limiting stage, a copy of stage 4 on its output, so that the buffer sees a limited edge | tt | 65 | not run | no, A14 cut ss_hot further |
+| A13 | a fifth limiting stage, a copy of stage 4 with its gates on the outputs of stage 4, so that the buffer sees a limited edge | tt | 65 | not run | no, A14 cut ss_hot further |
 | A13 | | ss_hot | 82 | not run | |
-| A14 | fifth and sixth stages, both copies of stage 4 | tt | 63 | 67 | yes |
+| A14 | fifth and sixth stages, both copies of stage 4 with their gates on the outputs ahead | tt | 63 | 67 | no, no operating point at ss_cold for some seeds |
 | A14 | | ss_cold | 77 | 155 | |
 | A14 | | ss_hot | 73 | 107 | |
 | A14 | | ff_cold | 53 | 68 | |
-| A15 | A14 with stages 3 to 6 at L 0.13 um (W scaled with L), for less gate capacitance and faster poles | ss_cold | not run | not run | no, `tcomp_ac` put the four tails 3 to 12 mV into the triode region at ss_cold |
+| A15 | A14 with stages 3 to 6 at L 0.13 um (W scaled with L), for less gate capacitance and faster poles | ss_cold | not run | not run | no, `tcomp_ac` put the four tails 3 to 12 mV into the triode region |
+| A16 | A14 with stages 5 and 6 coupled as stage 4 (0.72 pF, 55 kohm to the mid-point of the outputs ahead) | tt | 43 | 46 | not yet, seed 9 of `tcomp_offset` at ss_cold found no operating point |
+| A16 | | ss_cold | 67 | 146 | |
+| A16 | | ss_hot | 59 | 89 | |
+| A16 | | ff_cold | 34 | 62 | |
 
-The same block runs of 519a244 give 88, 75, 97 and 75 ps at tt, ss_cold, ss_hot and ff_cold. A12
-failed because the gain of each stage was not set by the output resistance. The longer gates load the coupling ahead with
-more capacitance, and stage 1 still sits at the edge of saturation at tt and ss_hot (62 and 35 mV of
-V_DS − V_DSAT), so every stage lost gain.
+The same block runs of 519a244 give 88, 75, 97 and 75 ps at tt, ss_cold, ss_hot and ff_cold.
 
-A15 raised the poles of stages 2 to 4 from 1.5 to 1.8 GHz to 2.1 to 2.7 GHz at ss_cold (`tcomp_ac`), but the shorter devices need
-more gate-source voltage, and their tails, which had 54 to 60 mV of room, lost it. Tails twice as
-wide on the same mirror would have doubled the current, so A15 was dropped.
+A12 failed because the gain of each stage was not set by the output resistance. The longer gates
+load the coupling ahead with more capacitance, and stage 1 still sits at the edge of saturation at
+tt and ss_hot (62 and 35 mV of V_DS − V_DSAT), so every stage lost gain.
 
-A14 is kept. It cuts the 2 uA lateness by 23, 21 and 22 ps at tt, ss_hot and ff_cold and leaves
-ss_cold unchanged (153 and 155 ps). At ss_cold the buffer's share fell from 20 ps to 3 ps, but
-stages 3 to 5 took 23 ps more, because there each stage's own time constant sets the lateness and
-not the buffer. Every level is delayed by about 85 ps more, so the walk is 249, 249, 257 and 162 ps
-against 248, 247, 256 and 163 ps before. At the slow corners the earliest level is 632 uA, which the
-post-amplifier's high-pass pulls 100 ps ahead of 2 uA, so the target there rests on the large end.
+A14 cut the 2 uA lateness by 21 to 23 ps at tt, ss_hot and ff_cold and left ss_cold unchanged,
+where the lateness moved from the buffer into stages 3 to 5. It was dropped because the chain of
+stages 4, 5 and 6 without a coupling left the operating point unsolved at ss_cold: seed 4 of
+`tcomp_offset` and seeds 1 and 3 of `arming` stopped with every node NaN after gmin stepping, source
+stepping and the transient start had failed. Seeds 1 to 4 of 519a244 started in the same bench.
+
+A15 raised the poles of stages 2 to 4 at ss_cold from 1.5 to 1.8 GHz to 2.1 to 2.7 GHz
+(`tcomp_ac`), but the shorter devices need more gate-source voltage, and their tails, which had 54
+to 60 mV of room, lost it. Tails twice as wide on the same mirror would have doubled the current.
+
+A16 (55ba5b7) finds the operating point of seeds 1 to 3 of `arming` at ss_cold (that run was
+stopped before its figures), but seed 9 of ten in `tcomp_offset` at ss_cold still does not, while
+every seed of 519a244 does. It is not kept in the cell until that start is found, because the
+`arming` row draws ten seeds at ss_cold on the whole channel. It cuts the 2 uA
+lateness after the earliest level to 46, 146, 89 and 62 ps at tt, ss_cold, ss_hot and ff_cold (from
+90, 153, 128 and 90 ps), and after 20 uA to 42, 66, 58 and 32 ps (from 88, 74, 97 and 74 ps). With
+the couplings, stages 3 to 6 add 16 to 26 ps at tt, ss_hot and ff_cold (block runs), against 41 to
+47 ps in A14 and 15 to 25 ps for stages 3 and 4 before. The walk is 244, 245, 251 and 172 ps against
+248, 247, 256 and 163 ps before. The 60 ps aimed at is met at tt alone. At the slow corners the
+earliest level is 632 uA, which the post-amplifier's high-pass pulls about 100 ps ahead of 2 uA, so
+the target there rests on the large end.
+
+The comparator in the cell therefore stays as at 519a244, whose walk is 248, 247, 256 and 163 ps at
+tt, ss_cold, ss_hot and ff_cold (`walk`, schematic with the extracted biquad).
