@@ -54,6 +54,10 @@ All figures are from the schematic. Offset and D under mismatch come from `tcomp
 seeds 1 to 10 at each corner. The input-referred offset is the spread of the crossing time of a
 16 mV damped sine (15.9 mV/ns at the first crossing) times that slope.
 
+A comparator with two more limiting stages, each coupled as stage 4 (55ba5b7, doc/small_end.md),
+gave 0.091, 0.087 and 0.098 mV σ at tt, ss_hot and ff_cold over seeds 1 to 10. At ss_cold seed 9
+found no operating point with it, so the cell keeps four stages.
+
 The offset and the crossing-time spread at each corner are listed below.
 
 | corner  | offset σ (mV) | crossing σ (ps) | crossing delay, nominal (ps) |
@@ -142,11 +146,13 @@ at ff_cold, the lobe is counted from 0.5 ns.
 
 ## 5 Verification
 
-The block benches are plain decks in benches/blocks/ and run with `signoff sim` once listed as a
-`[[bench]]`.
+The block benches are plain decks in benches/blocks/ and benches/share/. Those listed in
+benches/blocks.toml run with `signoff sim benches/blocks.toml BENCH`, outside CI.
 
 | bench | figures | method |
 |---|---|---|
 | `tcomp_offset` | `input_referred_shift_mv`, `crossing_shift_ps`, `d_rise_ps`, `d_fall_ps`, `supply_ma` | 16 mV and 100 mV damped sines at 225 MHz into the comparator alone, run with seeds |
+| `tcomp_ac` | `*_gain`, `*_pole_hz`, `vds_minus_vdsat_*_v`, `gm_*_ms`, `gds_*_ms` | operating point of every gain device and the gain of each stage at 225 MHz, comparator alone |
+| `share` | crossing of every chain node for 2, 20, 200 and 632 µA | whole channel, then post-amplifier and comparators alone on the recorded biquad output (doc/small_end.md) |
 | `tcomp_pulse` | `delay_from_tcomp_input_ps_*`, `d_fall_ps_*`, `input_peak_mv_*` | post-amplifier and comparator, seven amplitudes |
 | `tcomp_echo` | `shift_10u_ps`, `input_shift_10u_ps`, `lobe_high_20m_ps`, `d_fall_20m_ps` | whole channel, 10 µA alone and 100 ns after a 20 mA echo, latches held clear |
