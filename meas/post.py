@@ -303,7 +303,7 @@ def bisection(count):
 
 def arming():
     noise = input_noise("arming_zt.txt", "arming_noise.txt")
-    threshold, reference = bisection(6)
+    threshold, reference = bisection(7)
     show("threshold_na", threshold * 1e9)
     show("noise_in_na", noise * 1e9)
     show("thr_over_noise", threshold / noise)
@@ -311,7 +311,7 @@ def arming():
 
 
 def arming_late():
-    threshold, reference = bisection(6)
+    threshold, reference = bisection(7)
     show("threshold_na", threshold * 1e9)
 
     # Rice's formula at the threshold pair, from .noise (an estimate)
