@@ -27,9 +27,10 @@ xcmc   vcm    vss    cap_cmim     w=20u   l=20u           $ 0.6 pF, quiet common
 * --------------------------------------------------------------------------
 * Gain stages
 * --------------------------------------------------------------------------
-* Three pairs of about 2.9 each, because gm/gds near 23 at L 0.3 leaves no room
+* Four pairs of about 2.9 each, because gm/gds near 23 at L 0.3 leaves no room
 * for more gain on one resistor load at 1.08 V. The tails run on vbg, so gm
-* follows 1/R and the gain stays near gm R over the corners.
+* follows 1/R and the gain stays near gm R over the corners. The fourth pair
+* lifts the trip at the threshold pair well above the offsets behind it.
 xg1t   g1tail vbg    vss  vss  sg13_lv_nmos  w=60u  l=0.5u  ng=12  $ 530 uA at tt, gm tracks the loads
 xg1p   mid1n  gatep  g1tail vss sg13_lv_nmos w=60u  l=0.3u  ng=6   $ 5 uA/um, gm/ID 15
 xg1n   mid1p  gaten  g1tail vss sg13_lv_nmos w=60u  l=0.3u  ng=6   $ 5 uA/um, gm/ID 15
@@ -49,32 +50,53 @@ xg2lp  vdd    mid2p  vss  rppd    w=2u    l=6.2u          $ 840 ohm, 0.23 V drop
 xw2p   mid2p  vss    cparasitic   c=20f                   $ wire estimate
 xw2n   mid2n  vss    cparasitic   c=20f                   $ wire estimate
 
+* stage 3 coupling
+* Four stages in a row would carry the first stage offset, times 24, into the
+* last and compress its gain by seed, so stage 3 is coupled. Its gates return
+* to the mid-point of the stage 2 outputs, the old common mode.
+xc3p   mid2p  a3p    cap_cmim     w=41u   l=41u           $ 2.5 pF, 7 % lost to the stage 3 input with Miller
+xc3n   mid2n  a3n    cap_cmim     w=41u   l=41u           $ 2.5 pF
+xm3p   mid2p  m2     vss  rppd    w=0.5u  l=38u           $ 20 k tap, 4 % of the load
+xm3n   mid2n  m2     vss  rppd    w=0.5u  l=38u           $ 20 k tap
+xr3p   a3p    m2     vss  rppd    w=0.5u  l=7.5u          $ 4 k, 16 MHz corner
+xr3n   a3n    m2     vss  rppd    w=0.5u  l=7.5u          $ 4 k, 16 MHz corner
+
 xg3t   g3tail vbg    vss  vss  sg13_lv_nmos  w=60u  l=0.5u  ng=12  $ 530 uA at tt, gm tracks the loads
-xg3p   outn   mid2p  g3tail vss sg13_lv_nmos w=60u  l=0.3u  ng=6   $ 5 uA/um, gm/ID 15
-xg3n   outp   mid2n  g3tail vss sg13_lv_nmos w=60u  l=0.3u  ng=6   $ 5 uA/um, gm/ID 15
-xg3ln  vdd    outn   vss  rppd    w=2u    l=6.2u          $ 840 ohm, 0.26 V drop
-xg3lp  vdd    outp   vss  rppd    w=2u    l=6.2u          $ 840 ohm, 0.26 V drop
-xw3p   outp   vss    cparasitic   c=20f                   $ wire estimate
-xw3n   outn   vss    cparasitic   c=20f                   $ wire estimate
+xg3p   mid3n  a3p    g3tail vss sg13_lv_nmos w=60u  l=0.3u  ng=6   $ 5 uA/um, gm/ID 15
+xg3n   mid3p  a3n    g3tail vss sg13_lv_nmos w=60u  l=0.3u  ng=6   $ 5 uA/um, gm/ID 15
+xg3ln  vdd    mid3n  vss  rppd    w=2u    l=6.2u          $ 840 ohm, 0.23 V drop
+xg3lp  vdd    mid3p  vss  rppd    w=2u    l=6.2u          $ 840 ohm, 0.23 V drop
+xw3p   mid3p  vss    cparasitic   c=20f                   $ wire estimate
+xw3n   mid3n  vss    cparasitic   c=20f                   $ wire estimate
+
+xg4t   g4tail vbg    vss  vss  sg13_lv_nmos  w=60u  l=0.5u  ng=12  $ 530 uA at tt, gm tracks the loads
+xg4p   outn   mid3p  g4tail vss sg13_lv_nmos w=60u  l=0.3u  ng=6   $ 5 uA/um, gm/ID 15
+xg4n   outp   mid3n  g4tail vss sg13_lv_nmos w=60u  l=0.3u  ng=6   $ 5 uA/um, gm/ID 15
+xg4ln  vdd    outn   vss  rppd    w=2u    l=6.2u          $ 840 ohm, 0.26 V drop
+xg4lp  vdd    outp   vss  rppd    w=2u    l=6.2u          $ 840 ohm, 0.26 V drop
+xw4p   outp   vss    cparasitic   c=20f                   $ wire estimate
+xw4n   outn   vss    cparasitic   c=20f                   $ wire estimate
 
 * coupling to the threshold pair
-* The gain stages amplify their own offset by 24 at DC, so the pair is coupled
+* Stages 3 and 4 amplify their own offset by 8 at DC, so the pair is coupled
 * again. Its gates return to vcm, which leaves both pair devices well out of
 * triode at ss_cold.
 xcop   outp   pairp  cap_cmim     w=26u   l=26u           $ 1 pF, 40 MHz with 4 k
 xcon   outn   pairn  cap_cmim     w=26u   l=26u           $ 1 pF, 40 MHz with 4 k
-xrpp   pairp  vcm    vss  rppd    w=0.5u  l=7.5u          $ 4 k bias
-xrpn   pairn  vcm    vss  rppd    w=0.5u  l=7.5u          $ 4 k bias
-xrpt   vdd    pairp  vss  rppd    w=0.5u  l=160u          $ 86 k, lifts pairp by the trip
+xrpp   pairp  vcm    vss  rppd    w=1u    l=15u           $ 4 k bias, wide for the trip ratio
+xrpn   pairn  vcm    vss  rppd    w=1u    l=15u           $ 4 k bias
+xrpt   vdd    pairp  vss  rppd    w=1u    l=112u          $ 29 k, lifts pairp by the trip
 
 * --------------------------------------------------------------------------
 * Threshold pair
 * --------------------------------------------------------------------------
 * The pair is matched, and xrpt lifts the reference gate through xrpp, so the
-* trip is a resistor ratio times vdd - vcm, about 20 mV at tt. Over the
+* trip is a resistor ratio times vdd - vcm, about 43 mV at tt. Over the
 * corners the noise at the comparator input moves with vdd and not with
 * absolute temperature, which is why the trip is not set by unequal devices.
-* Larger devices at the same current were slower and doubled the threshold.
+* The offsets of the pair and of the stage behind it stay under 3 % of that
+* trip. A larger pair at the same current was slower and doubled the
+* threshold.
 xtt    ttail  vbn    vss  vss  sg13_lv_nmos  w=4u   l=0.5u  ng=1   $ 40 uA tail
 xtha   cmpx   pairn  ttail vss sg13_lv_nmos  w=60u  l=0.5u  ng=12  $ signal side, 0.33 uA/um, gm/ID 25
 xthb   cmpy   pairp  ttail vss sg13_lv_nmos  w=60u  l=0.5u  ng=12  $ matched to xtha
@@ -89,10 +111,10 @@ xwcy   cmpy   vss    cparasitic   c=5f                    $ wire estimate
 * A 5T stage at 100 uA turns the diode voltages into one swing fast enough to
 * decide inside the lobe. It adds its offset divided by the first stage gain.
 xst    stail  vbn    vss  vss  sg13_lv_nmos  w=10u  l=0.5u  ng=2   $ 100 uA tail
-xsa    sd     cmpy   stail vss sg13_lv_nmos  w=10u  l=0.5u  ng=2   $ 5 uA/um
-xsb    cmpz   cmpx   stail vss sg13_lv_nmos  w=10u  l=0.5u  ng=2
-xsd    sd     sd     vdd  vdd  sg13_lv_pmos  w=10u  l=0.5u  ng=2   $ mirror diode
-xsm    cmpz   sd     vdd  vdd  sg13_lv_pmos  w=10u  l=0.5u  ng=2   $ mirror output
+xsa    sd     cmpy   stail vss sg13_lv_nmos  w=40u  l=0.5u  ng=8   $ 1.25 uA/um, wide for its offset
+xsb    cmpz   cmpx   stail vss sg13_lv_nmos  w=40u  l=0.5u  ng=8
+xsd    sd     sd     vdd  vdd  sg13_lv_pmos  w=20u  l=0.5u  ng=4   $ mirror diode
+xsm    cmpz   sd     vdd  vdd  sg13_lv_pmos  w=20u  l=0.5u  ng=4   $ mirror output
 
 * CMOS stage
 xa1n   armb   cmpz   vss  vss  sg13_lv_nmos  w=1u   l=0.13u ng=1   $ small load on cmpz

@@ -35,8 +35,10 @@ xmg4   gpg   gpg   vdd   vdd  sg13_lv_pmos w=40u l=1u ng=8
 xcs    vdd   gpg   cap_cmim w=20u l=20u                          $ 0.6 pF, holds the mirror gate
 
 * output diode
-xmg5   vbg   gpg   vdd   vdd  sg13_lv_pmos w=80u l=1u ng=16    $ twice the core current, 94 uA at tt
-xmg6   vbg   vbg   vss   vss  sg13_lv_nmos w=10u l=0.5u ng=2   $ unit device of every vbg mirror
+* Every vbg tail copies the offset of xmg6, and the arming threshold goes as
+* the product of six of their gains, so xmg6 is eight unit devices wide.
+xmg5   vbg   gpg   vdd   vdd  sg13_lv_pmos w=640u l=1u ng=128 $ sixteen times the core current, 750 uA at tt
+xmg6   vbg   vbg   vss   vss  sg13_lv_nmos w=80u l=0.5u ng=16  $ eight unit devices, 9.4 uA/um as every vbg tail
 xcg    vbg   vss   cap_cmim w=30u l=30u                          $ 1.35 pF, quiet vbg
 
 * start-up

@@ -37,16 +37,17 @@ The cell has the following ports.
 D is the ramp time (xdr times xca or xcb, including 22 fF of device capacitance) plus about 0.9 ns
 from the ramp start, the switch kick, the comparator and the latch. The cell was characterised
 below with xca and xcb at 7.2 um, a ramp of about 1.05 ns and D near 2.0 ns at tt. In the channel
-they are 9.2 um, a ramp of about 1.55 ns and D near 2.5 ns at tt, because the arming decision on a
-threshold echo came too close to the delayed edge (doc/arming_attempts.md, attempts 4 and 5). The
-tables of D below were not rerun at that size. The MOS part
+they are 13 um, a ramp of about 2.85 ns and D near 3.9 ns at tt, because the arming decision on an
+echo at the threshold must come at least 0.3 ns before the delayed edge (doc/arming_attempts.md,
+attempts 4, 5 and 11). The tables of D below were not rerun at that size. The MOS part
 moves D by 4 % to 5 % over the process corners, and the rppd and cap_cmim corners (each ± 10 %)
 move it by ± 10 %. The falling edge is the timing edge, and the rising edge opens the arming
 window.
 
-D must exceed the second-lobe arming decision of an echo at the threshold (about 1.6 ns) and stay
-below the first-lobe high time of a 20 mA echo (about 2.4 ns) at every corner and crossed corner.
-The aim is 1.9 ns to 2.2 ns, which the ± 21 % spread of R·C over the kit corners does not allow.
+D must exceed the second-lobe arming decision of an echo at the threshold by at least 0.3 ns and
+stay below the first-lobe high time of a 20 mA echo at `tfast` (6.1 ns to 7.3 ns in section 4.1) at
+every corner and crossed corner. The ± 21 % spread of R·C over the kit corners must fit inside that
+window.
 
 ## 4 Results
 
