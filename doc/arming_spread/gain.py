@@ -31,7 +31,7 @@ def deck(corner, seed, block, commit=None):
     cells = []
     for name in BLOCKS:
         text = (ROOT / EXTRACTED).read_text() if name == "biquad" else source(f"cells/{name}.spice", commit)
-        cells.append(text if name == block else quiet(text)[0])
+        cells.append(text if block in (name, "all") else quiet(text)[0])
     cells.append(source("cells/bazxing.spice", commit))
     cells.append(source("benches/channel_bench.spice", commit))
     body = "\n".join(cells)
@@ -78,6 +78,7 @@ def main(argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--seeds", type=int, default=20)
+    parser.add_argument("--only", type=int, help="print the gain of this one seed for each block")
     parser.add_argument("--blocks", default=",".join(BLOCKS))
     parser.add_argument("--commit", help="cells of this commit, not of the work tree")
     options = parser.parse_args(argv[1:])
@@ -92,6 +93,10 @@ def main(argv):
     print("| mismatch in | sigma of the gain (%) | mean shift (%) |")
     print("|---|---|---|")
     for block in options.blocks.split(","):
+        if options.only:
+            value = gain(folder, options.corner, options.only, block, options.commit)
+            print(f"| {block}, seed {options.only} | {100 * (value / nominal - 1):+.2f} % from the nominal |", flush=True)
+            continue
         values = [gain(folder, options.corner, seed, block, options.commit) for seed in range(1, options.seeds + 1)]
         mean = sum(values) / len(values)
         sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))

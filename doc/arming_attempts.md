@@ -87,3 +87,27 @@ that spread as it was, so it does not come from the threshold pair. Seed 4 is th
 corner and in every variant. With a spread of 1.31 between corners and ±20 % over the seeds, the 4
 to 7 window (1.75 to 1) cannot hold every seed at every corner, and the row stays in signoff/pending
 with the figures of the whole run.
+
+## Contribution table and the split of the spread
+
+The ten-seed spread of the threshold was split between the blocks at tt (doc/arming_spread). Two
+sources make it up. The offset of the arming comparator behind the threshold pair, mostly its 5T
+second stage, was 2.0 mV σ against a static trip of 22 mV (9.1 %), and acomp alone gave 9.5 % in
+the bisection. The gain from the input to the pair spread by 5.6 % with the bias cell alone,
+because the one diode xmg6 (10/0.5 um) sets every vbg tail, three in acomp and two in the
+post-amplifier. The other blocks gave 0.4 % to 0.7 % each, and tcomp 0.8 % in the bisection. The
+attempts below act on those two sources and on the window of D. Unless stated, figures are from
+the schematic with the extracted biquad and the seven-step bisection of commit dd9f306, and the
+threshold over noise of an `arming_late` run is its threshold over the input noise of the `ac`
+figures of the CI run of 7c99192 (85.6, 72.7, 109.2 and 71.3 nA at tt, ss_cold, ss_hot and
+ff_cold), which these changes do not touch.
+
+| # | change | run | result | kept |
+|---|---|---|---|---|
+| 10 | fourth gain stage, DC-coupled, static trip 47 mV (xrpt 26 k), second stage 40/0.5 and 20/0.5 um, trip resistors 1 um wide | `offset.py` tt, 12 seeds; `arming_late` tt | comparator offset 1.56 mV σ, 3.3 % of the trip; 405 nA (4.74), decision 0.08 ns after D | no, the decision still raced D |
+| 11 | 10 with xca and xcb 11 um, and xmg6 eight units wide (80/0.5 um, 750 uA from xmg5 640/1 um) | `arming_late` tt | 356 nA (4.16), D 3.11 ns, decision 0.21 ns before D | no, under 0.3 ns |
+| 12 | 11 with xca and xcb 13 um and xrpt 15 k | `arming_late`, four corners | 5.66, 6.25, 6.04, 5.50 at tt, ss_cold, ss_hot, ff_cold; decision 1.01, 1.07, 1.12 and 0.78 ns before D | no, the seeds below |
+| 13 | 12 with xrpt 17 k, ten seeds | `arming` tt and ff_cold, stopped after three and four seeds | tt 5.47, 5.43, 6.26; ff_cold 5.26, 5.40, 7.17, 4.57 | no, four DC-coupled stages carried the first stage's offset, times 24, into the last and compressed its gain by seed |
+| 14 | 13 with stage 3 behind a 1 pF coupling (10 k to the mid-point of the stage 2 outputs) | `arming_late` ss_cold, ff_cold | 7.59, 7.14 | no, the coupling and its taps cost about 22 % of the gain to the pair |
+| 15 | 14 with the coupling at 2.5 pF and 4 k, xrpt 21 k | `arming_late` ss_cold, ff_cold | 7.00, 6.07 | no, above 5.8 at ss_cold |
+| 16 | 15 with xrpt 29 k (static trip 43 mV), commit d4893da | see below | | yes |
