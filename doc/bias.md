@@ -6,13 +6,15 @@ The bias block holds two references. The fixed reference mirrors the external 10
 into `vbn` and `vbp`, as before. The gm-tracking reference is a self-biased beta multiplier with an
 rppd resistor. Its loop holds gm of the core device times the resistor nearly constant, so a
 resistor-load stage biased from it keeps its gain gm·R over the corners. The core runs at about
-47 µA in moderate inversion, and a PMOS mirror feeds twice that current into a diode-connected unit
-device (sg13_lv_nmos, w=10u l=0.5u ng=2), whose gate is `vbg`. Every mirror on `vbg` uses that unit
-device or a multiple of it.
+47 µA in moderate inversion, and a PMOS mirror feeds sixteen times that current into a
+diode-connected device of eight unit devices (sg13_lv_nmos, unit w=10u l=0.5u ng=2), whose gate is
+`vbg`. Every mirror on `vbg` uses that unit device or a multiple of it. The diode is eight units wide
+because its offset moves every `vbg` tail together, and with five `vbg` gain stages in the signal path
+a one-unit diode spread the gain to the arming pair by 5.6 % σ (doc/arming_spread).
 
-`vbg` biases the tails of both post-amplifier pairs (`xm1t`, `xm2t`). The post-amplifier
-followers, the TIA, the biquad and both comparators stay on `vbn` and `vbp`. The arming path is to
-take `vbg` for its gain stages later.
+`vbg` biases the tails of both post-amplifier pairs (`xm1t`, `xm2t`) and of the four gain stages of
+the arming path. The post-amplifier followers, the TIA, the biquad, the timing comparator and the
+threshold pair stay on `vbn` and `vbp`.
 
 A start-up branch is placed beside the core. With no current in the core, a weak PMOS pull-up
 raises a node that turns on an NMOS from the PMOS mirror gate into the core gate. Once `vbg` is up,
