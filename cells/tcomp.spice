@@ -121,7 +121,7 @@ xdbn  tfastb tfast vss vss sg13_lv_nmos w=1u l=0.13u ng=1   $ light load on tfas
 xdbp  tfastb tfast vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * ramp A
-xca   ra   vdd  cap_cmim     w=13u   l=13u            $ 254 fF and 22 fF of devices, 2.85 ns with xdr
+xca   ra   vdd  cap_cmim     w=11u   l=11u            $ 182 fF and 22 fF of devices, 2.1 ns with xdr
 xai   sa   vbf  vss  vss sg13_lv_nmos w=8u  l=2u  ng=2     $ same as xdi
 xas   ra   tfast sa  vss sg13_lv_nmos w=2u  l=0.13u ng=1   $ tfast starts the ramp without gate delay
 xar   ra   runa sa   vss sg13_lv_nmos w=2u  l=0.13u ng=1   $ keeps it running after tfast falls
@@ -163,7 +163,7 @@ xrun  runa donea vss vss sg13_lv_nmos w=1u  l=0.13u ng=1   $ drives two switch g
 xrup  runa donea vdd vdd sg13_lv_pmos w=2u  l=0.13u ng=1
 
 * ramp B
-xcb   rb   vdd  cap_cmim     w=13u   l=13u            $ same as xca
+xcb   rb   vdd  cap_cmim     w=11u   l=11u            $ same as xca
 xbi   sb   vbf  vss  vss sg13_lv_nmos w=8u  l=2u  ng=2     $ ramp B is a copy of ramp A
 xbs   rb   tfastb sb vss sg13_lv_nmos w=2u  l=0.13u ng=1
 xbr   rb   runb sb   vss sg13_lv_nmos w=2u  l=0.13u ng=1
