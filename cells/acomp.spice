@@ -94,9 +94,9 @@ xrpt   vdd    pairp  vss  rppd    w=1u    l=112u          $ 29 k, lifts pairp by
 * trip is a resistor ratio times vdd - vcm, about 43 mV at tt. Over the
 * corners the noise at the comparator input moves with vdd and not with
 * absolute temperature, which is why the trip is not set by unequal devices.
-* The offsets of the pair and of the stage behind it stay under 3 % of that
-* trip. A larger pair at the same current was slower and doubled the
-* threshold.
+* The trip is about 28 times the offset of the pair and the stage behind it
+* (1.6 mV sigma). A larger pair at the same current was slower and doubled
+* the threshold.
 xtt    ttail  vbn    vss  vss  sg13_lv_nmos  w=4u   l=0.5u  ng=1   $ 40 uA tail
 xtha   cmpx   pairn  ttail vss sg13_lv_nmos  w=60u  l=0.5u  ng=12  $ signal side, 0.33 uA/um, gm/ID 25
 xthb   cmpy   pairp  ttail vss sg13_lv_nmos  w=60u  l=0.5u  ng=12  $ matched to xtha

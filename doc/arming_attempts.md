@@ -110,4 +110,14 @@ ff_cold), which these changes do not touch.
 | 13 | 12 with xrpt 17 k, ten seeds | `arming` tt and ff_cold, stopped after three and four seeds | tt 5.47, 5.43, 6.26; ff_cold 5.26, 5.40, 7.17, 4.57 | no, four DC-coupled stages carried the first stage's offset, times 24, into the last and compressed its gain by seed |
 | 14 | 13 with stage 3 behind a 1 pF coupling (10 k to the mid-point of the stage 2 outputs) | `arming_late` ss_cold, ff_cold | 7.59, 7.14 | no, the coupling and its taps cost about 22 % of the gain to the pair |
 | 15 | 14 with the coupling at 2.5 pF and 4 k, xrpt 21 k | `arming_late` ss_cold, ff_cold | 7.00, 6.07 | no, above 5.8 at ss_cold |
-| 16 | 15 with xrpt 29 k (static trip 43 mV), commit d4893da | see below | | yes |
+| 16 | 15 with xrpt 29 k (static trip 43 mV), commit d4893da | `arming` tt and ff_cold with ten seeds; `arming_late`, `function`, `noise_edges` | seeds at tt 4.54 to 5.57 (σ 5.4 %), at ff_cold 4.33 to 5.42 (σ 5.9 %), seed 4 lowest at both; nominal 5.14, 5.86, 5.76, 4.91 at tt, ss_cold, ss_hot, ff_cold; decision 1.07, 1.01, 1.12 and 0.82 ns before D; `function` met at tt and ff_cold; `noise_edges` 2 early edges at tt, 0 at ff_cold | no, `noise_edges` missed at tt |
+| 17 | 16 with xca and xcb back to 11 um | `arming_late` tt and ff_cold, `noise_edges` tt | @J@ | @K@ |
+
+Attempt 16 met the arming row at tt and ff_cold with every seed inside 4.3 to 6.7, but the
+longer D let a noise toggle of the timing comparator before the crossing set the output latch
+after an early arming decision. In `noise_edges` at tt the echo of twice the nominal threshold gave
+edges 2.04 ns and 1.51 ns early (seeds 3 and 8), because D exceeded that echo's decision (2.01 ns
+after the crossing in `arming_late`) by 1.85 ns. The window of D at tt is therefore bounded on both
+sides: D must come 0.3 ns after the decision at 1.05 times the threshold (2.79 ns) and no more than
+about 1 ns after the decision at twice the threshold (2.01 ns), which leaves no common value. A
+faster arming decision, or one that depends less on the echo size, is needed before both hold.

@@ -37,9 +37,9 @@ The cell has the following ports.
 D is the ramp time (xdr times xca or xcb, including 22 fF of device capacitance) plus about 0.9 ns
 from the ramp start, the switch kick, the comparator and the latch. The cell was characterised
 below with xca and xcb at 7.2 um, a ramp of about 1.05 ns and D near 2.0 ns at tt. In the channel
-they are 13 um, a ramp of about 2.85 ns and D near 3.9 ns at tt, because the arming decision on an
+they are 11 um, a ramp of about 2.1 ns and D near 3.1 ns at tt, because the arming decision on an
 echo at the threshold must come at least 0.3 ns before the delayed edge (doc/arming_attempts.md,
-attempts 4, 5 and 11). The tables of D below were not rerun at that size. The MOS part
+attempts 4, 5, 16 and 17). The tables of D below were not rerun at that size. The MOS part
 moves D by 4 % to 5 % over the process corners, and the rppd and cap_cmim corners (each ± 10 %)
 move it by ± 10 %. The falling edge is the timing edge, and the rising edge opens the arming
 window.
@@ -140,6 +140,21 @@ crossing, inside the 1 ns of `late_edges`, which gives 0 at every corner. A D lo
 (doc/arming_attempts.md, attempt 8), so the threshold is set by the trip and not by D. The 20 mA
 lobe outlasts D by more than 3 ns. Where the undelayed output rests high before the echo, as it can
 at ff_cold, the lobe is counted from 0.5 ns.
+
+The table above is from cells with xca and xcb at 9.2 um. With 11 um and the arming path of
+doc/arming_attempts.md attempt 17 (commit 6a649be, `signoff sim signoff/bazxing.toml arming_late`,
+schematic with the extracted biquad, nominal) the decision on an echo of 1.05 times the threshold
+comes before D as listed below. The figures at 13 um (attempt 16) are given beside.
+
+| corner | D at 11 um (ns) | D after the decision at 11 um (ns) | D at 13 um (ns) | D after the decision at 13 um (ns) |
+|---|---|---|---|---|
+@ROWS@
+
+The threshold was the same at both sizes, so a slower decision than D no longer sets it. At 13 um
+`noise_edges` gave two edges more than 1 ns early at tt, because D then exceeded the decision on an
+echo of twice the threshold by 1.85 ns, and a noise toggle of `tfast` before the crossing set the
+output latch after arming. The window of D is therefore bounded on both sides, and no single size
+meets 0.3 ns at every corner without early edges. The 20 mA lobe was not rerun.
 
 ## 5 Verification
 

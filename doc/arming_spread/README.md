@@ -81,11 +81,14 @@ ten-seed bisection gives the figures below (`signoff sim signoff/bazxing.toml ar
 | tt | 4.54 | 5.57 | 5.19 | 5.4 | 4 |
 | ff_cold | 4.33 | 5.42 | 5.02 | 5.9 | 4 |
 
-Without seed 4 the σ is 3.1 % at tt and 3.6 % at ff_cold. Seed 4 still comes from the bias
-cell. In `gain.py --only 4` the bias cell alone raises the gain to the pair by 7.3 % and every
-other block by less than 0.3 %. Switching the bias devices on in netlist order (each prefix keeps
-the draws of the full run) gives +1.4 % from the vbn and vbp references, +0.7 % from the core
-NMOS and xrg, +2.2 % from the core PMOS mirror and +3.4 % from xmg6. Six vbg stages (four in acomp,
+These seeds ran with the D of attempt 16. The nominal threshold was the same with the D of
+attempt 17 (439.8 nA at tt and 350.3 nA at ff_cold in `arming_late`), so they stand for the final
+cells too. Without seed 4 the σ is 3.1 % at tt and 3.6 % at ff_cold. Seed 4 still comes from the bias
+cell. In `gain.py --only 4` (cells of d4893da) the bias cell alone raises the gain to the pair by
+7.3 % and every other block moves it by less than 0.3 %. `prefix.py` switches the bias devices on
+in netlist order, so that each step keeps the draws of the full run (prefix_tt_seed4.txt). The
+vbn and vbp references add 1.4 %, the core NMOS and xrg 0.7 %, the core PMOS mirror 2.2 % and
+xmg6 3.4 %. Six vbg stages (four in acomp,
 two in the post-amplifier) run near gm/ID 15, and an error common to their tail currents moves
 each of their gains, so it adds up six times in the threshold. The σ of 4 % from all sources is
 therefore not reached. The remaining cure lies in the bias cell (a larger core mirror and xmg6),
