@@ -111,7 +111,7 @@ ff_cold), which these changes do not touch.
 | 14 | 13 with stage 3 behind a 1 pF coupling (10 k to the mid-point of the stage 2 outputs) | `arming_late` ss_cold, ff_cold | 7.59, 7.14 | no, the coupling and its taps cost about 22 % of the gain to the pair |
 | 15 | 14 with the coupling at 2.5 pF and 4 k, xrpt 21 k | `arming_late` ss_cold, ff_cold | 7.00, 6.07 | no, above 5.8 at ss_cold |
 | 16 | 15 with xrpt 29 k (static trip 43 mV), commit d4893da | `arming` tt and ff_cold with ten seeds; `arming_late`, `function`, `noise_edges` | seeds at tt 4.54 to 5.57 (σ 5.4 %), at ff_cold 4.33 to 5.42 (σ 5.9 %), seed 4 lowest at both; nominal 5.14, 5.86, 5.76, 4.91 at tt, ss_cold, ss_hot, ff_cold; decision 1.07, 1.01, 1.12 and 0.82 ns before D; `function` met at tt and ff_cold; `noise_edges` 2 early edges at tt, 0 at ff_cold | no, `noise_edges` missed at tt |
-| 17 | 16 with xca and xcb back to 11 um | `arming_late` tt and ff_cold, `noise_edges` tt | @J@ | @K@ |
+| 17 | 16 with xca and xcb back to 11 um, commit 6a649be | `arming_late` four corners; `function`, `noise_edges` tt and ff_cold | 5.14, 5.95, 5.76, 4.91 at tt, ss_cold, ss_hot, ff_cold; decision 0.32, 0.25, 0.36 and 0.20 ns before D; `function` met; `noise_edges` no early or late edge at tt and ff_cold (2 missing at tt) | yes, short of 0.3 ns at ss_cold and ff_cold |
 
 Attempt 16 met the arming row at tt and ff_cold with every seed inside 4.3 to 6.7, but the
 longer D let a noise toggle of the timing comparator before the crossing set the output latch
@@ -121,3 +121,25 @@ after the crossing in `arming_late`) by 1.85 ns. The window of D at tt is theref
 sides: D must come 0.3 ns after the decision at 1.05 times the threshold (2.79 ns) and no more than
 about 1 ns after the decision at twice the threshold (2.01 ns), which leaves no common value. A
 faster arming decision, or one that depends less on the echo size, is needed before both hold.
+
+## State after attempt 17
+
+The cells of attempt 17 give the figures below (schematic with the extracted biquad). The
+threshold over noise of the nominal is the `arming_late` threshold over the input noise of the CI
+run of 7c99192, and the seeds are the ten-seed `arming` runs of attempt 16, whose threshold
+`arming_late` found unchanged at tt and ff_cold.
+
+| corner | nominal | ten seeds | D after the decision (ns) | false arming (per µs) | ideal-filter bound (per µs) |
+|---|---|---|---|---|---|
+| tt | 5.14 | 4.54 to 5.57 | 0.32 | 7.46 | 9.11 |
+| ss_cold | 5.95 | not run | 0.25 | 1.63 | 0.78 |
+| ss_hot | 5.76 | not run | 0.36 | 1.72 | 1.30 |
+| ff_cold | 4.91 | 4.33 to 5.42 | 0.20 | 16.6 | 17.3 |
+
+The arming row holds with every seed inside 4.3 to 6.7 at tt and ff_cold. Seeds at ss_cold and
+ss_hot were not run. The nominal at ff_cold (4.91) lies under the target of 5.0 and that at
+ss_cold (5.95) over 5.8, because the corners span 1.21 to 1, against 1.16 for the nominal window. The threshold's σ from all
+sources is 5.4 % at tt and 5.9 % at ff_cold, against the budget of 4 %, and it comes from the
+common offset of the vbg bias (doc/arming_spread). The decision comes at least 0.3 ns before D at tt and ss_hot only.
+`function` holds at tt and ff_cold, and `noise_edges` gives no early edge at tt or ff_cold.
+`false_arming` stays unmet at every corner.

@@ -148,9 +148,12 @@ comes before D as listed below. The figures at 13 um (attempt 16) are given besi
 
 | corner | D at 11 um (ns) | D after the decision at 11 um (ns) | D at 13 um (ns) | D after the decision at 13 um (ns) |
 |---|---|---|---|---|
-@ROWS@
+| tt | 3.11 | 0.32 | 3.86 | 1.07 |
+| ss_cold | 3.63 | 0.25 | 4.46 | 1.01 |
+| ss_hot | 3.71 | 0.36 | 4.48 | 1.12 |
+| ff_cold | 2.60 | 0.20 | 3.22 | 0.82 |
 
-The threshold was the same at both sizes, so a slower decision than D no longer sets it. At 13 um
+The threshold was the same at both sizes at tt, ss_hot and ff_cold and 1.6 % higher at 11 um at ss_cold, so D hardly sets it any more. At 13 um
 `noise_edges` gave two edges more than 1 ns early at tt, because D then exceeded the decision on an
 echo of twice the threshold by 1.85 ns, and a noise toggle of `tfast` before the crossing set the
 output latch after arming. The window of D is therefore bounded on both sides, and no single size
