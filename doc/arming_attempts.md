@@ -1,7 +1,8 @@
 # Arming attempts
 
 The arming row (threshold, as an input peak current, between 4 and 7 times the input noise in each
-of ten seeded mismatch samples) is not met yet. The figures below are from the `arming` bench at
+of ten seeded mismatch samples) was not met before attempt 16, and its state after attempt 17 is
+given at the end. The figures below are from the `arming` bench at
 tt on the schematic (`signoff sim signoff/bazxing.toml arming --corner tt`), nominal and with the
 ten samples.
 
