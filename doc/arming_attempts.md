@@ -127,20 +127,21 @@ faster arming decision, or one that depends less on the echo size, is needed bef
 
 The cells of attempt 17 give the figures below (schematic with the extracted biquad). The
 threshold over noise of the nominal is the `arming_late` threshold over the input noise of the CI
-run of 7c99192, and the seeds are the ten-seed `arming` runs of attempt 16, whose threshold
-`arming_late` found unchanged at tt and ff_cold.
+run of 7c99192. The seeds at tt and ff_cold are the ten-seed `arming` runs of attempt 16, whose
+threshold `arming_late` found unchanged at those corners, and those at ss_cold are a ten-seed
+`arming` run of commit 4f93aba (cells as in 6a649be).
 
 | corner | nominal | ten seeds | D after the decision (ns) | false arming (per µs) | ideal-filter bound (per µs) |
 |---|---|---|---|---|---|
 | tt | 5.14 | 4.54 to 5.57 | 0.32 | 7.46 | 9.11 |
-| ss_cold | 5.95 | not run | 0.25 | 1.63 | 0.78 |
+| ss_cold | 5.95 | 5.10 to 6.67 | 0.25 | 1.63 | 0.78 |
 | ss_hot | 5.76 | not run | 0.36 | 1.72 | 1.30 |
 | ff_cold | 4.91 | 4.33 to 5.42 | 0.20 | 16.6 | 17.3 |
 
-The arming row holds with every seed inside 4.3 to 6.7 at tt and ff_cold. Seeds at ss_cold and
-ss_hot were not run. The nominal at ff_cold (4.91) lies under the target of 5.0 and that at
+The arming row holds with every seed inside 4.3 to 6.7 at tt, ss_cold and ff_cold, with seed 5 at
+ss_cold 0.03 under the upper bound. Seeds at ss_hot were not run. The nominal at ff_cold (4.91) lies under the target of 5.0 and that at
 ss_cold (5.95) over 5.8, because the corners span 1.21 to 1, against 1.16 for the nominal window. The threshold's σ from all
-sources is 5.4 % at tt and 5.9 % at ff_cold, against the budget of 4 %, and it comes from the
+sources is 5.4 % at tt, 7.1 % at ss_cold and 5.9 % at ff_cold, against the budget of 4 %, and it comes from the
 common offset of the vbg bias (doc/arming_spread). The decision comes at least 0.3 ns before D at tt and ss_hot only.
 `function` holds at tt and ff_cold, and `noise_edges` gives no early edge at tt or ff_cold.
 `false_arming` stays unmet at every corner.
