@@ -1,7 +1,8 @@
 # Arming attempts
 
 The arming row (threshold, as an input peak current, between 4 and 7 times the input noise in each
-of ten seeded mismatch samples) is not met yet. The figures below are from the `arming` bench at
+of ten seeded mismatch samples) was not met before attempt 16, and its state after attempt 17 is
+given at the end. The figures below are from the `arming` bench at
 tt on the schematic (`signoff sim signoff/bazxing.toml arming --corner tt`), nominal and with the
 ten samples.
 
@@ -87,3 +88,60 @@ that spread as it was, so it does not come from the threshold pair. Seed 4 is th
 corner and in every variant. With a spread of 1.31 between corners and ±20 % over the seeds, the 4
 to 7 window (1.75 to 1) cannot hold every seed at every corner, and the row stays in signoff/pending
 with the figures of the whole run.
+
+## Contribution table and the split of the spread
+
+The ten-seed spread of the threshold was split between the blocks at tt (doc/arming_spread). Two
+sources make it up. The offset of the arming comparator behind the threshold pair, mostly its 5T
+second stage, was 2.0 mV σ against a static trip of 22 mV (9.1 %), and acomp alone gave 9.5 % in
+the bisection. The gain from the input to the pair spread by 5.6 % with the bias cell alone,
+because the one diode xmg6 (10/0.5 um) sets every vbg tail, three in acomp and two in the
+post-amplifier. The other blocks gave 0.4 % to 0.7 % each, and tcomp 0.8 % in the bisection. The
+attempts below act on those two sources and on the window of D. Unless stated, figures are from
+the schematic with the extracted biquad and the seven-step bisection of commit dd9f306, and the
+threshold over noise of an `arming_late` run is its threshold over the input noise of the `ac`
+figures of the CI run of 7c99192 (85.6, 72.7, 109.2 and 71.3 nA at tt, ss_cold, ss_hot and
+ff_cold), which these changes do not touch.
+
+| # | change | run | result | kept |
+|---|---|---|---|---|
+| 10 | fourth gain stage, DC-coupled, static trip 47 mV (xrpt 26 k), second stage 40/0.5 and 20/0.5 um, trip resistors 1 um wide | `offset.py` tt, 12 seeds; `arming_late` tt | comparator offset 1.56 mV σ, 3.3 % of the trip; 405 nA (4.74), decision 0.08 ns after D | no, the decision still raced D |
+| 11 | 10 with xca and xcb 11 um, and xmg6 eight units wide (80/0.5 um, 750 uA from xmg5 640/1 um) | `arming_late` tt | 356 nA (4.16), D 3.11 ns, decision 0.21 ns before D | no, under 0.3 ns |
+| 12 | 11 with xca and xcb 13 um and xrpt 15 k | `arming_late`, four corners | 5.66, 6.25, 6.04, 5.50 at tt, ss_cold, ss_hot, ff_cold; decision 1.01, 1.07, 1.12 and 0.78 ns before D | no, the seeds below |
+| 13 | 12 with xrpt 17 k, ten seeds | `arming` tt and ff_cold, stopped after three and four seeds | tt 5.47, 5.43, 6.26; ff_cold 5.26, 5.40, 7.17, 4.57 | no, four DC-coupled stages carried the first stage's offset, times 24, into the last and compressed its gain by seed |
+| 14 | 13 with stage 3 behind a 1 pF coupling (10 k to the mid-point of the stage 2 outputs) | `arming_late` ss_cold, ff_cold | 7.59, 7.14 | no, the coupling and its taps cost about 22 % of the gain to the pair |
+| 15 | 14 with the coupling at 2.5 pF and 4 k, xrpt 21 k | `arming_late` ss_cold, ff_cold | 7.00, 6.07 | no, above 5.8 at ss_cold |
+| 16 | 15 with xrpt 29 k (static trip 43 mV), commit d4893da | `arming` tt and ff_cold with ten seeds; `arming_late`, `function`, `noise_edges` | seeds at tt 4.54 to 5.57 (σ 5.4 %), at ff_cold 4.33 to 5.42 (σ 5.9 %), seed 4 lowest at both; nominal 5.14, 5.86, 5.76, 4.91 at tt, ss_cold, ss_hot, ff_cold; decision 1.07, 1.01, 1.12 and 0.82 ns before D; `function` met at tt and ff_cold; `noise_edges` 2 early edges at tt, 0 at ff_cold | no, `noise_edges` missed at tt |
+| 17 | 16 with xca and xcb back to 11 um, commit 6a649be | `arming_late` four corners; `function`, `noise_edges` tt and ff_cold | 5.14, 5.95, 5.76, 4.91 at tt, ss_cold, ss_hot, ff_cold; decision 0.32, 0.25, 0.36 and 0.20 ns before D; `function` met; `noise_edges` no early or late edge at tt and ff_cold (2 missing at tt) | yes, short of 0.3 ns at ss_cold and ff_cold |
+
+Attempt 16 met the arming row at tt and ff_cold with every seed inside 4.3 to 6.7, but the
+longer D let a noise toggle of the timing comparator before the crossing set the output latch
+after an early arming decision. In `noise_edges` at tt the echo of twice the nominal threshold gave
+edges 2.04 ns and 1.51 ns early (seeds 3 and 8), because D exceeded that echo's decision (2.01 ns
+after the crossing in `arming_late`) by 1.85 ns. The window of D at tt is therefore bounded on both
+sides: D must come 0.3 ns after the decision at 1.05 times the threshold (2.79 ns) and no more than
+about 1 ns after the decision at twice the threshold (2.01 ns), which leaves no common value. A
+faster arming decision, or one that depends less on the echo size, is needed before both hold.
+
+## State after attempt 17
+
+The cells of attempt 17 give the figures below (schematic with the extracted biquad). The
+threshold over noise of the nominal is the `arming_late` threshold over the input noise of the CI
+run of 7c99192. The seeds at tt and ff_cold are the ten-seed `arming` runs of attempt 16, whose
+threshold `arming_late` found unchanged at those corners, and those at ss_cold are a ten-seed
+`arming` run of commit 4f93aba (cells as in 6a649be).
+
+| corner | nominal | ten seeds | D after the decision (ns) | false arming (per µs) | ideal-filter bound (per µs) |
+|---|---|---|---|---|---|
+| tt | 5.14 | 4.54 to 5.57 | 0.32 | 7.46 | 9.11 |
+| ss_cold | 5.95 | 5.10 to 6.67 | 0.25 | 1.63 | 0.78 |
+| ss_hot | 5.76 | not run | 0.36 | 1.72 | 1.30 |
+| ff_cold | 4.91 | 4.33 to 5.42 | 0.20 | 16.6 | 17.3 |
+
+The arming row holds with every seed inside 4.3 to 6.7 at tt, ss_cold and ff_cold, with seed 5 at
+ss_cold 0.03 under the upper bound. Seeds at ss_hot were not run. The nominal at ff_cold (4.91) lies under the target of 5.0 and that at
+ss_cold (5.95) over 5.8, because the corners span 1.21 to 1, against 1.16 for the nominal window. The threshold's σ from all
+sources is 5.4 % at tt, 7.1 % at ss_cold and 5.9 % at ff_cold, against the budget of 4 %, and it comes from the
+common offset of the vbg bias (doc/arming_spread). The decision comes at least 0.3 ns before D at tt and ss_hot only.
+`function` holds at tt and ff_cold, and `noise_edges` gives no early edge at tt or ff_cold.
+`false_arming` stays unmet at every corner.

@@ -37,16 +37,17 @@ The cell has the following ports.
 D is the ramp time (xdr times xca or xcb, including 22 fF of device capacitance) plus about 0.9 ns
 from the ramp start, the switch kick, the comparator and the latch. The cell was characterised
 below with xca and xcb at 7.2 um, a ramp of about 1.05 ns and D near 2.0 ns at tt. In the channel
-they are 9.2 um, a ramp of about 1.55 ns and D near 2.5 ns at tt, because the arming decision on a
-threshold echo came too close to the delayed edge (doc/arming_attempts.md, attempts 4 and 5). The
-tables of D below were not rerun at that size. The MOS part
+they are 11 um, a ramp of about 2.1 ns and D near 3.1 ns at tt, because the arming decision on an
+echo at the threshold must come at least 0.3 ns before the delayed edge (doc/arming_attempts.md,
+attempts 4, 5, 16 and 17). The tables of D below were not rerun at that size. The MOS part
 moves D by 4 % to 5 % over the process corners, and the rppd and cap_cmim corners (each ± 10 %)
 move it by ± 10 %. The falling edge is the timing edge, and the rising edge opens the arming
 window.
 
-D must exceed the second-lobe arming decision of an echo at the threshold (about 1.6 ns) and stay
-below the first-lobe high time of a 20 mA echo (about 2.4 ns) at every corner and crossed corner.
-The aim is 1.9 ns to 2.2 ns, which the ± 21 % spread of R·C over the kit corners does not allow.
+D must exceed the second-lobe arming decision of an echo at the threshold by at least 0.3 ns and
+stay below the first-lobe high time of a 20 mA echo at `tfast` (6.1 ns to 7.3 ns in section 4.1) at
+every corner and crossed corner. The ± 21 % spread of R·C over the kit corners must fit inside that
+window.
 
 ## 4 Results
 
@@ -143,6 +144,24 @@ crossing, inside the 1 ns of `late_edges`, which gives 0 at every corner. A D lo
 (doc/arming_attempts.md, attempt 8), so the threshold is set by the trip and not by D. The 20 mA
 lobe outlasts D by more than 3 ns. Where the undelayed output rests high before the echo, as it can
 at ff_cold, the lobe is counted from 0.5 ns.
+
+The table above is from cells with xca and xcb at 9.2 um. With 11 um and the arming path of
+doc/arming_attempts.md attempt 17 (commit 6a649be, `signoff sim signoff/bazxing.toml arming_late`,
+schematic with the extracted biquad, nominal) the decision on an echo of 1.05 times the threshold
+comes before D as listed below. The figures at 13 um (attempt 16) are given beside.
+
+| corner | D at 11 um (ns) | D after the decision at 11 um (ns) | D at 13 um (ns) | D after the decision at 13 um (ns) |
+|---|---|---|---|---|
+| tt | 3.11 | 0.32 | 3.86 | 1.07 |
+| ss_cold | 3.63 | 0.25 | 4.46 | 1.01 |
+| ss_hot | 3.71 | 0.36 | 4.48 | 1.12 |
+| ff_cold | 2.60 | 0.20 | 3.22 | 0.82 |
+
+The threshold was the same at both sizes at tt, ss_hot and ff_cold and 1.6 % higher at 11 um at ss_cold, so D hardly sets it any more. At 13 um
+`noise_edges` gave two edges more than 1 ns early at tt, because D then exceeded the decision on an
+echo of twice the threshold by 1.85 ns, and a noise toggle of `tfast` before the crossing set the
+output latch after arming. The window of D is therefore bounded on both sides, and no single size
+meets 0.3 ns at every corner without early edges. The 20 mA lobe was not rerun.
 
 ## 5 Verification
 
