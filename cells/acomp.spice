@@ -85,7 +85,7 @@ xcop   outp   pairp  cap_cmim     w=26u   l=26u           $ 1 pF, 40 MHz with 4 
 xcon   outn   pairn  cap_cmim     w=26u   l=26u           $ 1 pF, 40 MHz with 4 k
 xrpp   pairp  vcm    vss  rppd    w=1u    l=15u           $ 4 k bias, wide for the trip ratio
 xrpn   pairn  vcm    vss  rppd    w=1u    l=15u           $ 4 k bias
-xrpt   vdd    pairp  vss  rppd    w=1u    l=112u          $ 29 k, lifts pairp by the trip
+xrpt   vdd    pairp  vss  rppd    w=1u    l=80u           $ 21 k, lifts pairp by the trip
 
 * --------------------------------------------------------------------------
 * Threshold pair

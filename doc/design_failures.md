@@ -505,3 +505,78 @@ Once signoff/biquad.toml named the merged netlist as its own extraction, `signof
 configuration copied the merged file to build/extracted/biquad.spice instead of writing Magic's,
 and the merge then stopped on its `m`. Magic's netlist is now extracted through layout/extract.toml
 into build/extracted/magic.
+
+## 70 A copy of the sink device alone missed most of the clamp current
+
+The first pull copied only `xmck` (A12 in doc/walk_attempts.md). At 20 mA the current that holds
+`in` peaks at 9 mA in `xmfs`, 4 mA in the stacked pair and 1 mA in `xmck` (probe of the walk deck at
+tt, schematic), so only the 20 mA echo was pulled and the walk stayed at 298 ps. The pull now copies
+both `xmfs` and `xmck` at 1:14.
+
+## 71 The pull had a dead zone below its threshold
+
+With the charge node `pc` resting at 0 V, only 20 mA lifted it past the threshold of the pull
+device, so 20 mA was pulled 223 ps early while 6.32 mA and 11.2 mA were not pulled at all (A13,
+probe at tt). `pc` now rests on a replica of the pull device's gate.
+
+## 72 A shallow crossing drooped early on every later coupling
+
+The pull brings the biquad out of its limit late in the lobe, which leaves a shallow crossing, and
+any coupling after the biquad then droops it early at ff_cold (20 mA 395 ps early with the
+post-amplifier high-pass at 35 MHz, A14). The high-pass is relaxed to 17 MHz. The tail of the pull
+sits near a cliff, because 450 uA instead of 420 uA moved 20 mA from 162 ps late to 237 ps early at
+ff_cold (A20, A22).
+
+## 73 Three couplings near 10 MHz held the comparator off after 20 mA
+
+With the biquad at 20 MHz, the post-amplifier at 17 MHz and the comparator at 16 MHz, the
+comparator input was still 12 mV off 95 ns after a 20 mA echo, and `echo` gave 244 ps at ss_hot
+(A16). The comparator's first two couplings are at 24 MHz and the pull leaks in 2.6 ns, which gave
+89.8 ps (A19).
+
+## 74 Start-up stopped with some sizes of the pull tail
+
+`startup` stopped on a too small time step at the end of the supply ramp at tt and ff_cold with a
+450 uA tail and at tt with 400 uA. The tail gate is fed from `vbn` through 10.5 kohm and 1 pF and the
+tail is 420 uA, with which `startup` runs. The stop comes and goes with the tail size, so it looks
+numerical, and its cause was not found.
+
+## 75 The arming comparator's own offset set the seed spread
+
+A ten-seed bisection with mismatch in one block at a time gave 9.5 % sigma from `acomp` alone, 0.8 %
+from `tcomp` and 11.0 % from every block (doc/arming_spread). A DC sweep of the comparator put 7.0 %
+of its 22 mV trip in the five-transistor second stage and 3.8 % in the pair. A fourth gain stage
+raised the trip and a second stage of four times the area cut its offset to 1.56 mV sigma.
+
+## 76 Every vbg tail copied the offset of one small diode
+
+The gain from `in` to the threshold pair spread by 5.6 % over 20 seeds with mismatch in the bias
+block alone, because every vbg tail mirrors `xmg6` and six of their gains multiply. `xmg6` is now
+eight units wide, which leaves 3.5 %. Seed 4, the lowest at every corner, owes 3.4 % of its gain
+to `xmg6` and 2.2 % to the core PMOS mirror (doc/arming_spread/prefix_tt_seed4.txt).
+
+## 77 Four DC-coupled arming stages compressed by seed
+
+With four DC-coupled gain stages, the first stage's offset, amplified 24 times, compressed the last
+stage differently for each seed (ff_cold seeds 4.57 to 7.17). Stage 3 is now coupled to the
+mid-point of the stage 2 outputs, which cost about 22 % of the gain, and the trip was set again.
+
+## 78 The arming decision raced D
+
+At the threshold the decision met D within 0.1 to 0.26 ns, so the bisection finds where the race is
+lost rather than where the trip is crossed. With 13 um ramps D left 0.8 to 1.1 ns of margin, but
+`noise_edges` then gave two edges more than 1 ns early at tt, so the ramps are 11 um again. At tt
+the decision comes 2.79 ns after the crossing for an echo at 1.05 times the threshold and 2.01 ns at
+twice the threshold, so no single D meets both the window and the early-edge bound there.
+
+## 79 The offset bench ended before the delayed edge
+
+`tcomp_offset` stopped at 15 ns, and once D was lengthened the delayed edge came at 15.03 ns at
+ss_cold, so every seed failed. The deck now runs to 17 ns.
+
+## 80 Two more comparator stages lost the operating point for some seeds
+
+Fifth and sixth limiting stages cut the 2 uA lateness by 21 to 44 ps (A25, A27), but with their
+gates on the outputs ahead no operating point was found at ss_cold for some mismatch seeds, and
+with couplings ahead of them seed 9 of `tcomp_offset` still failed there. The four-stage cell was
+kept, and the six-stage one stays in the history (commit 55ba5b7).
