@@ -51,14 +51,15 @@ let opens = reference - 1n
 let closes = reference + 1n
 echo "arming_reference $&reference"
 
-* Bisection on a correctly timed tout edge, seven runs to 0.8 % over 200 nA to 1.6 uA
+* Bisection on a correctly timed tout edge, six runs to 1.6 % over 200 nA to 1.6 uA
 * The bounds live in the const plot, so that every new run still sees them.
-* A step of 3 % hid a seed spread of that size, so the bracket is narrow.
+* A step of 3 % hid a seed spread of that size, so the bracket is narrow. Six
+* runs, not seven, keep the ten seeds at four corners inside the CI budget.
 let low = 200n
 let high = 1.6u
 let middle = 0
 let step = 0
-while const.step < 7
+while const.step < 6
   let const.middle = sqrt(const.low * const.high)
   setplot const
   alterparam amp = $&middle

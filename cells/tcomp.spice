@@ -67,8 +67,8 @@ xc3p  a3p  y2p  cap_cmim     w=22u   l=22u            $ 0.72 pF against 60 fF of
 xc3n  a3n  y2n  cap_cmim     w=22u   l=22u
 xm3p  y2p  m2   vss rppd     w=0.5u  l=38u            $ 20 kohm, 4 % of the load
 xm3n  y2n  m2   vss rppd     w=0.5u  l=38u
-xr3p  a3p  m2   vss rppd     w=0.5u  l=105u           $ 55 kohm, 4 MHz coupling corner
-xr3n  a3n  m2   vss rppd     w=0.5u  l=105u
+xr3p  a3p  m2   vss rppd     w=0.5u  l=78u            $ 41 kohm, 6 MHz coupling corner
+xr3n  a3n  m2   vss rppd     w=0.5u  l=78u 
 
 * stage 3
 xm3a  y3n  a3p  t3   vss sg13_lv_nmos w=36u l=0.2u  ng=6    $ gm/ID 12 at L 0.2, low VGS for tail room
@@ -82,8 +82,8 @@ xc4p  a4p  y3p  cap_cmim     w=22u   l=22u            $ 0.72 pF against 50 fF of
 xc4n  a4n  y3n  cap_cmim     w=22u   l=22u
 xm4p  y3p  m3   vss rppd     w=0.5u  l=38u            $ 20 kohm, 4 % of the load
 xm4n  y3n  m3   vss rppd     w=0.5u  l=38u
-xr4p  a4p  m3   vss rppd     w=0.5u  l=105u           $ 55 kohm, 4 MHz coupling corner
-xr4n  a4n  m3   vss rppd     w=0.5u  l=105u
+xr4p  a4p  m3   vss rppd     w=0.5u  l=78u            $ 41 kohm, 6 MHz coupling corner
+xr4n  a4n  m3   vss rppd     w=0.5u  l=78u 
 
 * stage 4
 xm4a  y4n  a4p  t4   vss sg13_lv_nmos w=30u l=0.2u  ng=6    $ gm/ID 11.6 at L 0.2

@@ -337,7 +337,7 @@ def bisection(count):
 
 def arming():
     noise = input_noise("arming_zt.txt", "arming_noise.txt")
-    threshold, reference = bisection(7)
+    threshold, reference = bisection(6)
     show("threshold_na", threshold * 1e9)
     show("noise_in_na", noise * 1e9)
     show("thr_over_noise", threshold / noise)
