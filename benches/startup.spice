@@ -20,7 +20,9 @@ rrearm   rearm_s rearm 50
 .control
 set num_threads=1
 save v(vdd) v(in) v(vbl) v(xdut.tia_out) v(xdut.tia_ref) v(xdut.bq_p) v(xdut.bq_n) v(xdut.vbn) v(xdut.vbp) v(xdut.vbg) v(armed) v(tout)
-tran 10n 100u uic
+* With the default 10 ns ceiling on the time step the run stopped with a too
+* small step near the end of the supply ramp at ff_cold, and with 20 ns at tt.
+tran 10n 100u 0 15n uic
 wrdata startup.txt v(vdd) v(in) v(vbl) v(xdut.tia_out) v(xdut.tia_ref) v(xdut.bq_p) v(xdut.bq_n) v(xdut.vbn) v(xdut.vbp) v(xdut.vbg) v(armed) v(tout)
 .endc
 

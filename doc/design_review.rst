@@ -224,3 +224,92 @@ another run is named. README section 1 names the run.
      - medium
      - Comparator offset within 0.25 mV sigma at every corner
      - ``tcomp_offset`` as in R15, and doc/walk_mismatch.md
+
+3 Review of the second cut
+==========================
+
+The second cut was reviewed from a clean-clone CI run, a fresh clone tried as a new user would, and
+a reading of the code (R26 to R41). The rows below cover the findings that the walk and arming work
+of the third cut answers. R31 to R35 and R41 (model, logic bench, flow timing, biquad matching,
+records) are answered with the drawn TIA and bias and the model work, and are not listed here yet.
+Unless a row names another run, its figures come from ``signoff sim`` runs of one bench at one
+corner on the cells of commit 15d9d8c, schematic with the extracted biquad, listed tt, ss_cold,
+ss_hot, ff_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R26
+     - ``make typical`` fails on a fresh clone, because nothing builds the extracted biquad first
+     - high
+     - Every target that runs a channel bench depends on the merged netlist, and ``.ci/run`` runs
+       ``make typical`` before ``make test``
+     - ``.ci/run`` on a clean clone
+   * - R27
+     - The channel simulated the merged biquad and the block sign-off Magic's netlist, 19.95 against
+       17.80 kohm of peak transimpedance at tt
+     - high
+     - The kit's model card divides the outer fringe capacitance by ng, so a merged instance with ng
+       lost 899 fF over the biquad. The merge now writes m at the finger width, and both
+       configurations simulate it (design failure note 68)
+     - doc/extracted_netlist.md: within 2e-6 % of Magic's netlist in AC to 1 GHz
+       (layout/compare_netlists.py), ``biquad_stab`` and ``ac`` at tt on both netlists,
+       tests/test_merge.py
+   * - R28
+     - A noise sweep cut at 1 GHz integrates to 0.316 of its value with no error
+     - high
+     - The band integration refuses a sweep that does not span 1 MHz to 10 GHz
+     - tests/test_post.py on tests/cases/noise_flat_truncated.txt
+   * - R29
+     - The arming threshold spreads by about 20 % over the seeds
+     - high
+     - A contribution table found 9.5 % sigma in the arming comparator's own offset and 5.6 % in the
+       vbg diode that every arming stage copies. A fourth gain stage, a larger second stage, a trip
+       near 60 mV and an eight-unit diode cut the sigma to 5.4 % at tt (design failure notes 75 to
+       77). The 4 % of R39 is not reached
+     - doc/arming_spread (spread.py, gain.py, offset.py, tables at tt), ``arming`` with ten seeds
+       at every corner in CI
+   * - R30
+     - The walk rested on a high-pass pull that moved with the passive corner
+     - high
+     - A saturating pull from copies of the input clamp currents onto the dummy TIA output, the
+       post-amplifier high-pass relaxed from 70 to 17 MHz, and the comparator's first couplings at
+       24 MHz. Walk 112, 67, 121 and 150 ps
+     - ``walk`` at every corner, ``frontend`` (biquad spread 286 ps at tt), doc/walk_width.md,
+       doc/walk_attempts.md A12 to A22. ``make walk-mismatch`` was not run on this cut
+   * - R36
+     - A low resting level makes 20 mA later
+     - high
+     - `in` keeps its rest near 0.53 V, and the pull acts after the TIA, where the ideal study put
+       it (doc/clamp_study/pull_study.py)
+     - ``walk`` prints the lowest `in` on the return lobe: -0.12 V at tt, -0.23 V at ss_hot
+   * - R37
+     - A gate that follows `in` could exceed 1.65 V
+     - high
+     - No coupled gate is used. The largest gate that follows `in` is `in` itself
+     - ``walk`` prints ``gate_max_v``: 1.43, 1.35, 1.37 and 1.38 V. A 200 mA echo, outside the
+       specified range, takes `in` to 2.17 V (``large_echo`` at tt)
+   * - R38
+     - Magic's netlist would break the CPU budget
+     - high
+     - The m merge simulates at the speed of the former ng merge, 41 against 126 CPU seconds for one
+       ``ac`` run at tt (doc/extracted_netlist.md)
+     - ``.ci/run`` prints its CPU seconds
+   * - R39
+     - A trip of ten times the pair's offset leaves the seeds too wide
+     - medium
+     - The trip is about 40 times the offset of the pair and the stage behind it
+     - ``arming`` with ten seeds at every corner. The threshold's sigma from all sources is 5.4 %
+       at tt against 4 %, because the common vbg error still adds 3.5 %
+   * - R40
+     - The walk budget had no margin
+     - medium
+     - 190 ps nominal at every corner
+     - ``walk``: 112, 67, 121 and 150 ps nominal. The ten seeds of ``make walk-mismatch`` were not
+       run on this cut

@@ -91,6 +91,7 @@ Other targets are listed below.
 | `make flow` | the stock OpenROAD flow of rearm_ctrl with its slacks at the slow and fast corners, and doc/flow_layout.png |
 | `make datasheet` | the generated tables and plots of doc/datasheet.md from the last whole `make signoff`, which it runs first when there is none |
 | `make walk-mismatch` | the walk bench with ten mismatch seeds at every corner, written to doc/walk_mismatch.md |
+| `make walk-width` | the walk bench with 2 ns and 3 ns echoes at tt and ss_hot, written to doc/walk_width.md |
 | `make crossed` | the channel benches at the crossed corners of benches/crossed.toml, recorded in doc/crossed_corners.md |
 | `make rtl` | the rearm_ctrl co-simulation object |
 
@@ -109,12 +110,12 @@ device. The table gives each block with its own result note where it has one.
 
 | cell | function | note |
 |---|---|---|
-| `tia` | main and half-scale dummy shunt-feedback TIA, CS gain stage, rppd feedback with diode-connected clamp devices, an input clamp that follows vdd, kit ESD diodes at `in` | doc/clamp_study |
+| `tia` | main and half-scale dummy shunt-feedback TIA, CS gain stage, rppd feedback with diode-connected clamp devices, an input clamp that follows vdd, kit ESD diodes at `in`, and a saturating pull from copies of the clamp currents onto the dummy output | doc/clamp_study |
 | `biquad` | fully differential gm-C low-pass, degenerated pairs, two CMFB loops, cap_cmim input coupling, drawn | doc/biquad_layout.png |
-| `postamp` | 70 MHz input coupling, two resistor-load pairs on the gm-tracking bias, output followers | doc/bias.md |
-| `tcomp` | timing comparator of four limiting stages with couplings ahead of stages 2, 3 and 4, buffer, and the delay D as a ramp of rppd and cap_cmim | doc/tcomp.md |
-| `acomp` | arming path (120 MHz coupling, three gain stages on the gm-tracking bias, 150 MHz low-pass, matched pair with diode loads and a trip from the supply), arming and output latches, `tout` driver | doc/arming_attempts.md |
-| `bias` | fixed references `vbn` and `vbp` from the 100 uA `ibias`, and the gm-tracking reference `vbg` with its start-up | doc/bias.md |
+| `postamp` | 17 MHz input coupling, two resistor-load pairs on the gm-tracking bias, output followers | doc/bias.md |
+| `tcomp` | timing comparator of four limiting stages with couplings ahead of every stage (24, 24, 6 and 6 MHz), buffer, and the delay D as a ramp of rppd and cap_cmim | doc/tcomp.md, doc/small_end.md |
+| `acomp` | arming path (120 MHz coupling, four gain stages on the gm-tracking bias with a coupling ahead of the third, 150 MHz low-pass, matched pair with diode loads and a trip from the supply), arming and output latches, `tout` driver | doc/arming_attempts.md, doc/arming_spread |
+| `bias` | fixed references `vbn` and `vbp` from the 100 uA `ibias`, and the gm-tracking reference `vbg` with its start-up and an eight-unit output diode | doc/bias.md |
 | `bazxing` | top level with ports `in`, `vbl`, `ibias`, `rearm`, `tout`, `armed`, `vdd`, `vss` | |
 
 `rtl/rearm_ctrl.sv` clears the latches after reset and start, and rearms them two synchroniser
@@ -189,7 +190,7 @@ attempts are in doc/walk_attempts.md and doc/arming_attempts.md.
 | cells/ | one block a file, and the top level |
 | benches/ | ngspice decks of the channel, the shared bench network and the crossed-corner configuration, block benches in benches/blocks/ |
 | meas/ | measurement code that turns a deck's waveforms into figures |
-| layout/ | the biquad's drawing script, its PCell helper, the finger merge and the plot |
+| layout/ | the biquad's drawing script, its PCell helper, the finger merge, the netlist comparison and the plot |
 | rtl/, tb/ | rearm_ctrl, its co-simulation wrapper, its Icarus testbench and reset test |
 | tables/ | sizing tables and their generator |
 | tests/ | pytest files, with their inputs in tests/cases/ and the planted faults in tests/faults/ |

@@ -580,3 +580,14 @@ Fifth and sixth limiting stages cut the 2 uA lateness by 21 to 44 ps (A25, A27),
 gates on the outputs ahead no operating point was found at ss_cold for some mismatch seeds, and
 with couplings ahead of them seed 9 of `tcomp_offset` still failed there. The four-stage cell was
 kept, and the six-stage one stays in the history (commit 55ba5b7).
+
+## 81 Start-up stopped on a time step at the end of the supply ramp
+
+After the pull, the arming changes and the 6 MHz comparator couplings came together, `startup`
+stopped at ff_cold with a too small time step at 8.8 us, near the end of the vdd ramp, with
+ngspice pointing at `ibias` (`signoff sim` of commit 15d9d8c). The bias cell of the second cut
+gave the same stop, a pull tail of another finger count moved it to the pad's ESD diode, a 20 ns
+ceiling on the time step moved it to tt, and 4 MHz couplings in the comparator let it run, so the
+stop is numerical and follows the step sequence rather than one device. The deck now sets a 15 ns
+ceiling on the time step, with which the run completes at every corner with every node at its
+operating point. The cause inside the solver was not found.
