@@ -130,7 +130,7 @@ walk-width: rtl $(EXTRACTED)
 	        --out build/walk_width/$$sigma > build/walk_width/$$sigma.log 2>&1; \
 	    echo "signoff sim walk at sigma $$sigma: exit $$?"; \
 	done
-	$(PYTHON) -m meas.report widths build/walk_width/0.8493n build/walk_width/1.2740n > doc/walk_width.md
+	$(PYTHON) -m meas.report widths --commit=$$(git rev-parse --short HEAD) build/walk_width/0.8493n build/walk_width/1.2740n > doc/walk_width.md
 	@cat doc/walk_width.md
 
 # Crossed corners, outside CI, recorded in doc/crossed_corners.md

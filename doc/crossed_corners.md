@@ -76,3 +76,23 @@ At ss_passive_fast the echo of 1.05 times the threshold arms 0.19 ns after the d
 latch sets while `tcmp` falls, and its `tout` edge comes about 0.5 ns after the delayed crossing.
 That is inside the 1 ns of `late_edges`, which gives 0 there. The first lobe of 20 mA outlasts D by
 at least 2.5 ns.
+
+## 5 Walk of the third cut
+
+The walk bench was rerun at the three crossed corners on the cells of commit 15d9d8c, which carry
+the clamp pull, the 17 MHz post-amplifier high-pass and the comparator couplings at 24 and 6 MHz
+(`signoff sim benches/crossed.toml walk --corner C --samples 0`, schematic with the extracted
+biquad). The other crossed-corner benches were not rerun on this cut. The table gives the delay
+from the echo peak to the `tout` edge in ps.
+
+| corner | 2 uA | 20 uA | 200 uA | 2 mA | 6.32 mA | 20 mA | walk, nine inputs | `in` above vdd at 20 mA |
+|---|---|---|---|---|---|---|---|---|
+| ff_hot_low | 5456 | 5317 | 5370 | 5420 | 5298 | 4701 | 755 ps | 0.230 V |
+| ss_passive_fast | 5551 | 5470 | 5555 | 5539 | 5443 | 4889 | 666 ps | 0.282 V |
+| ff_passive_slow | 6226 | 6206 | 6251 | 6290 | 6306 | 6337 | 134 ps | 0.056 V |
+
+The walk is within the 300 ps aimed at only at ff_passive_slow. At ff_hot_low and ss_passive_fast
+the 20 mA echo crosses 755 ps and 661 ps before 2 uA, so the pull takes back more than the front end
+makes late there. Why the pull takes back too much at these two corners was not analysed. Its
+saturation is set by a tail current into an rppd, which does not follow the supply as the lateness
+does. This stays open in signoff/pending (`crossed_walk`).
