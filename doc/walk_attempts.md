@@ -268,3 +268,19 @@ the target there rests on the large end.
 
 The comparator in the cell therefore stays as at 519a244, whose walk is 248, 247, 256 and 163 ps at
 tt, ss_cold, ss_hot and ff_cold (`walk`, schematic with the extracted biquad).
+
+## 10 The pull with the m merge and the arming changes
+
+With the biquad netlist merged by m (doc/extracted_netlist.md) and the arming changes of
+doc/arming_attempts.md, A22 gave a walk of 108 ps at tt, 109 ps at ss_hot and 144 ps at ff_cold, but
+`echo` moved the second echo by 112 ps at ss_hot against 100 ps. The comparator's third and fourth
+couplings (4 MHz) were still charged 100 ns after the 20 mA echo. The runs below are `signoff sim`
+of one bench at one corner, schematic with the extracted biquad.
+
+| attempt | change | `echo` at ss_hot (ps) | walk at ff_cold (ps) | kept |
+|---|---|---|---|---|
+| A28 | comparator stages 3 and 4 coupled at 8 MHz (27 kohm) | 13.6 | 204 | no, the 20 mA echo droops early at ff_cold |
+| A29 | the same at 6 MHz (41 kohm), commit 15d9d8c | 77.8 | 150 | yes |
+
+On A29 the walk is 112, 67, 121 and 150 ps at tt, ss_cold, ss_hot and ff_cold, and `echo` gives
+32.2, 43.6, 77.8 and 45.9 ps.
