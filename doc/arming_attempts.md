@@ -145,3 +145,23 @@ sources is 5.4 % at tt, 7.1 % at ss_cold and 5.9 % at ff_cold, against the budge
 common offset of the vbg bias (doc/arming_spread). The decision comes at least 0.3 ns before D at tt and ss_hot only.
 `function` holds at tt and ff_cold, and `noise_edges` gives no early edge at tt or ff_cold.
 `false_arming` stays unmet at every corner.
+
+## Trip after the walk pull
+
+The post-amplifier high-pass moved from 70 MHz to 17 MHz for the walk (doc/walk_attempts.md, A16
+to A22), and the biquad netlist merged by m carries 11 % less peak transimpedance. Together they
+lowered the threshold over the noise to 3.87, 4.52, 4.46 and 3.60 at tt, ss_cold, ss_hot and
+ff_cold on the cells of attempt 17 (`arming_late` and `ac` at each corner, merged design), so the
+trip was raised. The runs are `signoff sim` of one bench at one corner, schematic with the extracted
+biquad, and the ratio is the `arming_late` threshold over the `ac` input noise of the same cells.
+
+| attempt | change | threshold over noise, tt / ss_cold / ss_hot / ff_cold | decision before D (ns) | kept |
+|---|---|---|---|---|
+| 18 | xrpt 21 k | 4.70 / 5.40 / 5.24 / 4.44 | 0.23 / 0.19 / 0.28 / 0.14 | no, ff_cold near 4 |
+| 19 | xrpt 19 k, comparator stages 3 and 4 at 8 MHz | not run / 5.58 / 5.50 / 4.74 | not run / 0.10 / 0.28 / 0.13 | no, ff_cold under 4.8 |
+| 20 | xrpt 18 k, comparator stages 3 and 4 at 6 MHz, commit 15d9d8c | 5.02 / 5.77 / 5.59 / 4.82 | 0.18 / 0.20 / 0.30 / 0.13 | yes |
+
+The seeded `arming` bench now bisects in six runs over 200 nA to 1.6 uA (1.6 % steps), one run less
+than attempts 10 to 17, so that ten seeds at four corners stay within the CI budget. `arming_late`
+keeps seven. On attempt 20 the false-arming estimate is 2.84, 0.61, 0.56 and 6.56 per us against
+ideal-filter bounds of 4.31, 0.45, 0.52 and 7.66 per us.
