@@ -7,7 +7,9 @@
 .include channel.spice
 .param vdd=1.2
 
-vdd      vdd    0      pwl(0 0 10u {vdd})
+* The supply rises as 1 - exp(-t / 2.5 us), 98 % at 10 us. A linear ramp's
+* corner stopped the run on a too small time step (design failure 81).
+vdd      vdd    0      exp(0 {vdd} 0 2.5u 1 1u)
 xsource  ibias  vdd    bias_source
 xnetwork in     vbl    apd_network
 xdut     in     vbl    ibias  rearm  tout   armed  vdd    0      bazxing
@@ -20,9 +22,7 @@ rrearm   rearm_s rearm 50
 .control
 set num_threads=1
 save v(vdd) v(in) v(vbl) v(xdut.tia_out) v(xdut.tia_ref) v(xdut.bq_p) v(xdut.bq_n) v(xdut.vbn) v(xdut.vbp) v(xdut.vbg) v(armed) v(tout)
-* With the default 10 ns ceiling on the time step the run stopped with a too
-* small step near the end of the supply ramp at ff_cold, and with 20 ns at tt.
-tran 10n 100u 0 15n uic
+tran 10n 100u uic
 wrdata startup.txt v(vdd) v(in) v(vbl) v(xdut.tia_out) v(xdut.tia_ref) v(xdut.bq_p) v(xdut.bq_n) v(xdut.vbn) v(xdut.vbp) v(xdut.vbg) v(armed) v(tout)
 .endc
 

@@ -8,8 +8,8 @@
 .param vdd=1.2
 
 * Echo peak at 6 ns, the shortest run that shows the latest edge at every corner.
-* in, fmid, cg and pc are the gates that follow in (xm1, xmfs, xmfa, xmfc,
-* xmfb, xmck, xmcc, xmpl), so post.py prints the highest of them.
+* in, fmid and cg are the gates that follow in (xm1, xmfs, xmfa, xmfb, xmck),
+* so post.py prints the highest of them.
 .param amp=2u
 .param sigma=1.0617n
 bapd 0 in i = amp*exp(-0.5*((time-6n)/sigma)^2)
@@ -26,12 +26,12 @@ rrearm   rearm_s rearm 50
 
 .control
 set num_threads=1
-save v(tout) v(in) v(xdut.tcmp) v(xdut.xtcomp.tfast) v(xdut.xtia.fmid) v(xdut.xtia.cg) v(xdut.xtia.pc)
+save v(tout) v(in) v(xdut.tcmp) v(xdut.xtcomp.tfast) v(xdut.xtia.fmid) v(xdut.xtia.cg)
 foreach level 2u 6.32u 20u 63.2u 200u 632u 2m 6.32m 20m
   alterparam amp = $level
   reset
   tran 20p 14n
-  wrdata walk_{$level}.txt v(tout) v(in) v(xdut.tcmp) v(xdut.xtcomp.tfast) v(xdut.xtia.fmid) v(xdut.xtia.cg) v(xdut.xtia.pc)
+  wrdata walk_{$level}.txt v(tout) v(in) v(xdut.tcmp) v(xdut.xtcomp.tfast) v(xdut.xtia.fmid) v(xdut.xtia.cg)
 end
 .endc
 

@@ -85,16 +85,16 @@ xcop   outp   pairp  cap_cmim     w=26u   l=26u           $ 1 pF, 40 MHz with 4 
 xcon   outn   pairn  cap_cmim     w=26u   l=26u           $ 1 pF, 40 MHz with 4 k
 xrpp   pairp  vcm    vss  rppd    w=1u    l=15u           $ 4 k bias, wide for the trip ratio
 xrpn   pairn  vcm    vss  rppd    w=1u    l=15u           $ 4 k bias
-xrpt   vdd    pairp  vss  rppd    w=1u    l=70u           $ 18 k, lifts pairp by the trip
+xrpt   vdd    pairp  vss  rppd    w=1u    l=115u          $ 30 k, lifts pairp by the trip
 
 * --------------------------------------------------------------------------
 * Threshold pair
 * --------------------------------------------------------------------------
 * The pair is matched, and xrpt lifts the reference gate through xrpp, so the
-* trip is a resistor ratio times vdd - vcm, near 60 mV at tt. Over the
+* trip is a resistor ratio times vdd - vcm, about 42 mV at tt. Over the
 * corners the noise at the comparator input moves with vdd and not with
 * absolute temperature, which is why the trip is not set by unequal devices.
-* The trip is about 40 times the offset of the pair and the stage behind it
+* The trip is about 27 times the offset of the pair and the stage behind it
 * (1.6 mV sigma). A larger pair at the same current was slower and doubled
 * the threshold.
 xtt    ttail  vbn    vss  vss  sg13_lv_nmos  w=4u   l=0.5u  ng=1   $ 40 uA tail

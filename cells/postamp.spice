@@ -6,14 +6,13 @@
 .subckt postamp inp inn outp outn vbn vbg vdd vss
 
 * input coupling
-* The clamp pull in the TIA now takes the large echoes back, so this corner
-* sits at 17 MHz. At 70 MHz it also pulled 632 uA and 2 mA early, and with
-* the pull at 35 MHz its droop on the relaxed biquad lobe made 20 mA cross
-* 395 ps early at ff_cold.
+* A 70 MHz high-pass ahead of the first limiting pair takes charge off the
+* wide lobes that a clipped TIA output leaves after the biquad, so large echoes
+* cross earlier.
 xcp   inp  gp   cap_cmim w=31.6u l=31.6u                 $ 1.5 pF, 0.95 of the input at the gate
 xcn   inn  gn   cap_cmim w=31.6u l=31.6u
-xrgp  gp   cm   vss rppd w=1.5u l=31.6u                  $ 5.5 kohm, 17 MHz corner, noise as kT/C
-xrgn  gn   cm   vss rppd w=1.5u l=31.6u
+xrgp  gp   cm   vss rppd w=1.5u l=7.9u                   $ 1.37 kohm, 70 MHz corner, noise as kT/C
+xrgn  gn   cm   vss rppd w=1.5u l=7.9u
 
 * input common mode
 * A replica of the first pair stands on a resistor, so the tail sits near

@@ -27,13 +27,10 @@ xcr   vcm  vss  cap_cmim     w=20u   l=20u            $ 0.6 pF decoupling
 * --------------------------------------------------------------------------
 
 * input coupling
-* The first two corners sit at 24 MHz. At 16 MHz, next to the 17 MHz
-* post-amplifier high-pass, the tail of a 20 mA echo still held the input
-* 12 mV off 95 ns later and moved a 10 uA echo by 244 ps at ss_hot.
 xc1p  a1p  inp  cap_cmim     w=26u   l=26u            $ 1 pF, 96 % of the signal onto 47 fF
 xc1n  a1n  inn  cap_cmim     w=26u   l=26u
-xr1p  a1p  vcm  vss rppd     w=0.5u  l=12u            $ 6.3 kohm, 24 MHz coupling corner
-xr1n  a1n  vcm  vss rppd     w=0.5u  l=12u
+xr1p  a1p  vcm  vss rppd     w=0.5u  l=18u            $ 9.4 kohm, 16 MHz coupling corner
+xr1n  a1n  vcm  vss rppd     w=0.5u  l=18u
 
 * stage 1
 xm1a  y1n  a1p  t1   vss sg13_lv_nmos w=20u l=0.13u ng=4    $ gm/ID 12 at L 0.13, 3 mS
@@ -45,8 +42,8 @@ xl1b  vdd  y1p  vss rppd     w=2u    l=15.3u
 * stage 2 coupling
 xc2p  a2p  y1p  cap_cmim     w=18.3u l=18.3u          $ 0.5 pF against 45 fF of stage 2
 xc2n  a2n  y1n  cap_cmim     w=18.3u l=18.3u
-xr2p  a2p  vcm  vss rppd     w=0.5u  l=23.3u          $ 12 kohm, 24 MHz coupling corner
-xr2n  a2n  vcm  vss rppd     w=0.5u  l=23.3u
+xr2p  a2p  vcm  vss rppd     w=0.5u  l=34.9u          $ 18 kohm, 16 MHz coupling corner
+xr2n  a2n  vcm  vss rppd     w=0.5u  l=34.9u
 
 * stage 2
 xm2a  y2n  a2p  t2   vss sg13_lv_nmos w=20u l=0.13u ng=4    $ gm/ID 10.6 at L 0.13, 4 mS
@@ -67,8 +64,8 @@ xc3p  a3p  y2p  cap_cmim     w=22u   l=22u            $ 0.72 pF against 60 fF of
 xc3n  a3n  y2n  cap_cmim     w=22u   l=22u
 xm3p  y2p  m2   vss rppd     w=0.5u  l=38u            $ 20 kohm, 4 % of the load
 xm3n  y2n  m2   vss rppd     w=0.5u  l=38u
-xr3p  a3p  m2   vss rppd     w=0.5u  l=78u            $ 41 kohm, 6 MHz coupling corner
-xr3n  a3n  m2   vss rppd     w=0.5u  l=78u 
+xr3p  a3p  m2   vss rppd     w=0.5u  l=105u           $ 55 kohm, 4 MHz coupling corner
+xr3n  a3n  m2   vss rppd     w=0.5u  l=105u
 
 * stage 3
 xm3a  y3n  a3p  t3   vss sg13_lv_nmos w=36u l=0.2u  ng=6    $ gm/ID 12 at L 0.2, low VGS for tail room
@@ -82,8 +79,8 @@ xc4p  a4p  y3p  cap_cmim     w=22u   l=22u            $ 0.72 pF against 50 fF of
 xc4n  a4n  y3n  cap_cmim     w=22u   l=22u
 xm4p  y3p  m3   vss rppd     w=0.5u  l=38u            $ 20 kohm, 4 % of the load
 xm4n  y3n  m3   vss rppd     w=0.5u  l=38u
-xr4p  a4p  m3   vss rppd     w=0.5u  l=78u            $ 41 kohm, 6 MHz coupling corner
-xr4n  a4n  m3   vss rppd     w=0.5u  l=78u 
+xr4p  a4p  m3   vss rppd     w=0.5u  l=105u           $ 55 kohm, 4 MHz coupling corner
+xr4n  a4n  m3   vss rppd     w=0.5u  l=105u
 
 * stage 4
 xm4a  y4n  a4p  t4   vss sg13_lv_nmos w=30u l=0.2u  ng=6    $ gm/ID 11.6 at L 0.2

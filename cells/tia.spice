@@ -69,36 +69,4 @@ xmsud  vdd   od    vbl   vss  sg13_lv_nmos w=40u l=0.13u ng=8     $ charges the 
 xrlp   od    ref   vss   rppd w=0.5u l=38u                        $ 20 kohm, with xclp a 4 MHz corner
 xclp   ref   vss   cap_cmim w=36u l=36u                           $ 1.9 pF
 
-* --------------------------------------------------------------------------
-* Clamp pull
-* --------------------------------------------------------------------------
-* Copies of the currents that hold in (xmfs into out, xmck into vss) charge
-* pc, which leaks in 2.6 ns to a replica of the xmpl gate at 1 uA/um, so xmpl
-* answers from the first clamped charge on. xmpl steers up to the tail
-* current through xrx, and xcx lowers ref by a fixed part of that drop. The
-* tail sets the saturation, so the largest echoes cannot pull the biquad
-* input through zero while the TIA output is still clipped. The coupling
-* moves no net charge onto ref, so ref returns to its rest with px.
-
-* copy
-xmfc   cpy   in    fbk   vss  sg13_lv_nmos w=1u l=0.13u ng=1     $ 1:14 of xmfs
-xmcc   cpy   cg    vss   vss  sg13_lv_nmos w=7u l=0.13u ng=1     $ 1:14 of xmck
-xmpm   cpy   cpy   vdd   vdd  sg13_lv_pmos w=40u l=0.13u ng=8    $ wide, so cpy keeps the copies saturated
-xmpo   pc    cpy   vdd   vdd  sg13_lv_pmos w=20u l=0.13u ng=4    $ 1:2
-
-* charge node and its rest
-xrpc   pc    vpr   vss   rppd w=0.5u l=20u                        $ 10.5 kohm, leak 2.6 ns with xcpc
-xcpc   pc    vss   cap_cmim w=13u l=13u                           $ 0.25 pF
-xmpb   vpr   pgf   vdd   vdd  sg13_lv_pmos w=0.72u l=0.2u ng=1   $ 10 uA, 1:140 of xmp
-xmpr   vpr   vpr   vss   vss  sg13_lv_nmos w=10u l=0.13u ng=2
-xcpr   vpr   vss   cap_cmim w=26u l=26u                           $ 1 pF, holds vpr while pc leaks
-
-* saturating pull
-xmpl   px    pc    pt    vss  sg13_lv_nmos w=20u l=0.13u ng=4    $ about 40 uA at rest
-xmpt   pt    vbt   vss   vss  sg13_lv_nmos w=42u l=0.5u ng=7     $ 420 uA, the saturation
-xrbt   vbn   vbt   vss   rppd w=0.5u l=20u                        $ 10.5 kohm, keeps the tail's kick off vbn
-xcbt   vbt   vss   cap_cmim w=26u l=26u                           $ 1 pF
-xrx    vdd   px    vss   rppd w=2u l=9u                           $ 1.2 kohm, 0.5 V at full pull
-xcx    px    ref   cap_cmim w=37u l=37u                           $ 2 pF, half of px onto ref
-
 .ends tia

@@ -229,12 +229,11 @@ another run is named. README section 1 names the run.
 ==========================
 
 The second cut was reviewed from a clean-clone CI run, a fresh clone tried as a new user would, and
-a reading of the code (R26 to R41). The rows below cover the findings that the walk and arming work
-of the third cut answers. R31 to R35 and R41 (model, logic bench, flow timing, biquad matching,
-records) are answered with the drawn TIA and bias and the model work, and are not listed here yet.
-Unless a row names another run, its figures come from ``signoff sim`` runs of one bench at one
-corner on the cells of commit 15d9d8c, schematic with the extracted biquad, listed tt, ss_cold,
-ss_hot, ff_cold.
+a reading of the code (R26 to R41). The rows below cover the findings that the third cut's walk and
+arming work answers. R31 to R35 and R41 (model, logic bench, flow timing, biquad matching, records)
+belong with the drawn TIA and bias and the model work, and are not listed here yet. Unless a row
+names another run, its figures come from ``signoff sim`` runs of one bench at one corner on the
+cells of this release, schematic with the extracted biquad, listed tt, ss_cold, ss_hot, ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -269,32 +268,32 @@ ss_hot, ff_cold.
    * - R29
      - The arming threshold spreads by about 20 % over the seeds
      - high
-     - A contribution table found 9.5 % sigma in the arming comparator's own offset and 5.6 % in the
-       vbg diode that every arming stage copies. A fourth gain stage, a larger second stage, a trip
-       near 60 mV and an eight-unit diode cut the sigma to 5.4 % at tt (design failure notes 75 to
-       77). The 4 % of R39 is not reached
+     - A contribution table found 9.5 % sigma in the arming comparator's own second stage and 5.6 %
+       in the vbg diode that every arming stage copies. A fourth gain stage, a second stage of four
+       times the area and an eight-unit diode cut the sigma to 5.4 % at tt (design failure notes 75
+       to 77). The 4 % of R39 is not reached
      - doc/arming_spread (spread.py, gain.py, offset.py, tables at tt), ``arming`` with ten seeds
        at every corner in CI
    * - R30
      - The walk rested on a high-pass pull that moved with the passive corner
      - high
-     - A saturating pull from copies of the input clamp currents onto the dummy TIA output, the
-       post-amplifier high-pass relaxed from 70 to 17 MHz, and the comparator's first couplings at
-       24 MHz. Walk 112, 67, 121 and 150 ps
-     - ``walk`` at every corner, ``frontend`` (biquad spread 286 ps at tt), doc/walk_width.md,
-       doc/walk_attempts.md A12 to A22. ``make walk-mismatch`` was not run on this cut
+     - A saturating pull from copies of the input clamp currents was built and gave 112, 67, 121
+       and 150 ps (commit 15d9d8c), but was taken out again, because one arming seed read 64 %
+       more noise with it and the model row was missed (design failure note 82). The walk of this
+       release still rests on the 70 MHz high-pass
+     - ``walk`` at every corner (``bazxing:spec:walk`` in signoff/pending), doc/walk_attempts.md
+       A12 to A29, doc/clamp_study/pull_study.py
    * - R36
      - A low resting level makes 20 mA later
      - high
-     - `in` keeps its rest near 0.53 V, and the pull acts after the TIA, where the ideal study put
-       it (doc/clamp_study/pull_study.py)
-     - ``walk`` prints the lowest `in` on the return lobe: -0.12 V at tt, -0.23 V at ss_hot
+     - `in` keeps its rest near 0.53 V, and the pull was placed after the TIA, where the ideal
+       study put it
+     - ``walk`` prints the lowest `in` on the return lobe (WALK_IN_LOW)
    * - R37
      - A gate that follows `in` could exceed 1.65 V
      - high
-     - No coupled gate is used. The largest gate that follows `in` is `in` itself
-     - ``walk`` prints ``gate_max_v``: 1.43, 1.35, 1.37 and 1.38 V. A 200 mA echo, outside the
-       specified range, takes `in` to 2.17 V (``large_echo`` at tt)
+     - No coupled gate is used, and the largest gate that follows `in` is `in` itself
+     - ``walk`` prints ``gate_max_v`` (WALK_GATE)
    * - R38
      - Magic's netlist would break the CPU budget
      - high
@@ -304,12 +303,11 @@ ss_hot, ff_cold.
    * - R39
      - A trip of ten times the pair's offset leaves the seeds too wide
      - medium
-     - The trip is about 40 times the offset of the pair and the stage behind it
-     - ``arming`` with ten seeds at every corner. The threshold's sigma from all sources is 5.4 %
-       at tt against 4 %, because the common vbg error still adds 3.5 %
+     - The trip is about 27 times the offset of the pair and the stage behind it
+     - ``arming`` with ten seeds at every corner. The threshold's sigma from all sources was 5.4 %
+       at tt (doc/arming_spread) against 4 %, because the common vbg error still adds 3.5 %
    * - R40
      - The walk budget had no margin
      - medium
-     - 190 ps nominal at every corner
-     - ``walk``: 112, 67, 121 and 150 ps nominal. The ten seeds of ``make walk-mismatch`` were not
-       run on this cut
+     - 190 ps nominal at every corner, not reached in this release (R30)
+     - ``walk`` at every corner. ``make walk-mismatch`` was not run on this release

@@ -135,8 +135,8 @@ def echo():
 # --------------------------------------------------------------------------
 
 WALK_PEAK = 6e-9
-WALK_VECTORS = ["tout", "in", "tcmp", "tfast", "fmid", "cg", "pc"]
-WALK_GATES = ["in", "fmid", "cg", "pc"]
+WALK_VECTORS = ["tout", "in", "tcmp", "tfast", "fmid", "cg"]
+WALK_GATES = ["in", "fmid", "cg"]
 
 
 def walk():

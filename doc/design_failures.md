@@ -583,11 +583,28 @@ kept, and the six-stage one stays in the history (commit 55ba5b7).
 
 ## 81 Start-up stopped on a time step at the end of the supply ramp
 
-After the pull, the arming changes and the 6 MHz comparator couplings came together, `startup`
-stopped at ff_cold with a too small time step at 8.8 us, near the end of the vdd ramp, with
-ngspice pointing at `ibias` (`signoff sim` of commit 15d9d8c). The bias cell of the second cut
-gave the same stop, a pull tail of another finger count moved it to the pad's ESD diode, a 20 ns
-ceiling on the time step moved it to tt, and 4 MHz couplings in the comparator let it run, so the
-stop is numerical and follows the step sequence rather than one device. The deck now sets a 15 ns
-ceiling on the time step, with which the run completes at every corner with every node at its
-operating point. The cause inside the solver was not found.
+With the biquad merged by m and the arming changes, `startup` stopped with a too small time step
+at the corner of the linear vdd ramp, at 10 us at tt and at 8.8 us at ff_cold, with ngspice pointing
+at `ibias` or at the pad's ESD diodes (`signoff sim startup`, with and without the clamp pull). The
+bias, acomp or tcomp cells of the second cut each gave the same stop, and a ceiling of 12, 15 or 20
+ns on the time step, a shunt of 1e12 ohm on every node or a 20 us ramp moved it from one corner to
+another, so the stop is numerical and comes from the ramp's corner rather than from one device. The
+supply now rises as an exponential with a 2.5 us time constant (98 % at 10 us), which has no
+corner, and the run completes with every node checked at its operating point at 100 us. A 20 us
+linear ramp also left the TIA output 8 mV above its bound at ss_cold at 100 us, because the 100 nF
+on `vbl` then had 10 us less to charge.
+
+## 82 The pull raised the input noise of one seed and left the model behind
+
+With the clamp pull in the cells (commit 15d9d8c), `walk` was 112, 67, 121 and 150 ps, but two
+rows that were met would have been missed. Seed 6 of `arming` at ff_cold read 129 nA of input noise
+against 78 to 79 nA for seeds 1 to 5 and 7, at the same threshold, so its threshold fell to 3.01
+times the noise (`signoff sim arming --samples 10` at ff_cold, stopped after seven seeds). The pull
+device rests at about 40 uA on a replica of its own gate, so its tail and the replica's noise reach
+the biquad input through the 2 pF coupling, and mismatch moves that rest. Why one seed gives 64 %
+more noise, and not a spread, was not found. The Verilog-A model, given the pull and a gate-return
+state of its own (R41), came to 60.5 ps against the 40 ps of `model_walk` at tt, from 178.7 ps
+without them. The pull was therefore taken out of the cells with the post-amplifier high-pass (back
+to 70 MHz) and the comparator couplings (back to 16, 16, 4 and 4 MHz), and stays in the history
+(commits 535b22a, 15d9d8c) with its study and its attempts A12 to A29. The model's pull state was
+not brought into the model of this release, whose cells have no pull.
