@@ -11,7 +11,7 @@ EXTRACTED   := build/extracted/biquad_merged.spice
 
 export PDK := ihp-sg13g2
 
-.PHONY: all rtl logic flow tables typical corners walk-mismatch walk-width crossed layout model model-records datasheet test unit signoff clean
+.PHONY: all rtl logic flow tables typical corners walk-mismatch walk-width large-echo crossed layout model model-records datasheet test unit signoff clean
 
 all: rtl
 
@@ -132,6 +132,12 @@ walk-width: rtl $(EXTRACTED)
 	done
 	$(PYTHON) -m meas.report widths --commit=$$(git rev-parse --short HEAD) build/walk_width/0.8493n build/walk_width/1.2740n > doc/walk_width.md
 	@cat doc/walk_width.md
+
+# Echoes of 50 mA and 200 mA at tt, outside CI, recorded in doc/large_echo.md
+large-echo: rtl $(EXTRACTED)
+	-signoff sim benches/blocks.toml large_echo --corner tt --out build/large_echo
+	@test -f build/large_echo/spec/large_echo/tt/post.log || { echo "make large-echo: the bench wrote no figures" >&2; exit 1; }
+	@cat build/large_echo/spec/large_echo/tt/post.log
 
 # Crossed corners, outside CI, recorded in doc/crossed_corners.md
 CROSSED       := ff_hot_low ss_passive_fast ff_passive_slow

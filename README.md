@@ -92,6 +92,7 @@ Other targets are listed below.
 | `make datasheet` | the generated tables and plots of doc/datasheet.md from the last whole `make signoff`, which it runs first when there is none |
 | `make walk-mismatch` | the walk bench with ten mismatch seeds at every corner, written to doc/walk_mismatch.md |
 | `make walk-width` | the walk bench with 2 ns and 3 ns echoes at tt and ss_hot, written to doc/walk_width.md |
+| `make large-echo` | the channel at tt with 50 mA and 200 mA echoes, recorded in doc/large_echo.md |
 | `make crossed` | the channel benches at the crossed corners of benches/crossed.toml, recorded in doc/crossed_corners.md |
 | `make rtl` | the rearm_ctrl co-simulation object |
 
