@@ -288,12 +288,13 @@ cells of this release, schematic with the extracted biquad, listed tt, ss_cold, 
      - high
      - `in` keeps its rest near 0.53 V, and the pull was placed after the TIA, where the ideal
        study put it
-     - ``walk`` prints the lowest `in` on the return lobe (WALK_IN_LOW)
+     - ``walk`` prints the lowest `in` on the return lobe: -0.11, -0.19, -0.23 and -0.01 V
    * - R37
      - A gate that follows `in` could exceed 1.65 V
      - high
      - No coupled gate is used, and the largest gate that follows `in` is `in` itself
-     - ``walk`` prints ``gate_max_v`` (WALK_GATE)
+     - ``walk`` prints ``gate_max_v``: 1.42, 1.34, 1.37 and 1.37 V. A 200 mA echo, outside the
+       specified range, takes `in` to 2.17 V (doc/large_echo.md)
    * - R38
      - Magic's netlist would break the CPU budget
      - high

@@ -17,57 +17,58 @@ after its first lobe is the timing point whatever the amplitude. The channel run
 ## 1 Results
 
 The tables below give each row at every corner, with the nominal figure and, where seeds run, the
-range over the ten seeds. They come from the whole `signoff run signoff/bazxing.toml` of this cut
-(.ci/run on a clean clone of commit 15c1073, 8,534 CPU seconds for the tests and sign-off and 22
-minutes on 8 cores). Every block is schematic with estimated wire loads except the biquad, which is
-drawn and simulated extracted with its fingers merged.
+range over the ten seeds. They come from the whole `signoff run signoff/bazxing.toml` of `.ci/run` on
+a clean clone of commit 40dc472 (11,687 CPU seconds user and 88 s system for the tests and sign-off,
+214 s for `make typical`, 35 minutes on 8 cores shared with other runs). Every block is schematic
+with estimated wire loads except the biquad, which is drawn and simulated extracted, with its fingers
+merged by m.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
 | function (edge errors) | 0 | 0 | 0 | 0 | 0 | met |
-| walk, 2 uA to 20 mA | at most 250 ps | 256 ps | 247 ps | 263 ps | 234 ps | missed, listed in signoff/pending |
-| input noise (estimate) | at most 130 nA | 85.6 nA | 72.7 nA | 109.2 nA | 71.3 nA | met |
-| upper -3 dB frequency | 200 to 350 MHz | 291 MHz | 285 MHz | 284 MHz | 304 MHz | met |
-| arming threshold over noise, ten seeds | 4 to 7 | 3.69 to 5.63 | 4.36 to 6.98 | 4.67 to 6.99 | 3.39 to 5.17 | missed by seed 4 at tt and ff_cold, listed in signoff/pending |
-| precision at SNR 12 (estimate) | at most 120 ps | 93.7 ps | 92.2 ps | 92.4 ps | 93.5 ps | met |
-| 10 uA echo 100 ns after 20 mA | at most 100 ps | 15.2 ps | 0.6 ps | 32.7 ps | 19.0 ps | met |
-| power | at most 25 mW | 17.5 mW | | | | met |
-| TIA phase margin, both crossings | at least 45 deg | 96.8 | 96.1 | 98.3 | 95.3 | met |
-| CMFB phase margin | at least 45 deg | 55.8 | 55.1 | 66.1 | 53.4 | met |
+| walk, 2 uA to 20 mA | at most 250 ps | 251.1 ps | 259.1 ps | 263.8 ps | 153.0 ps | missed, listed in signoff/pending |
+| input noise (estimate) | at most 130 nA | 91.4 nA | 77.6 nA | 118.4 nA | 74.9 nA | met |
+| upper -3 dB frequency | 200 to 350 MHz | 288 MHz | 283 MHz | 282 MHz | 300 MHz | met |
+| arming threshold over noise, ten seeds | 4 to 7 | 4.58 to 5.45 | 5.07 to 5.95 (8 seeds) | 5.22 to 6.01 | 4.45 to 5.31 | not signed off: seeds 3 and 10 at ss_cold give no value, listed in signoff/pending |
+| precision at SNR 12 (estimate) | at most 120 ps | 93.3 ps | 92.0 ps | 92.1 ps | 93.5 ps | met |
+| 10 uA echo 100 ns after 20 mA | at most 100 ps | 14.4 ps | 2.8 ps | 40.3 ps | 21.6 ps | met |
+| power | at most 25 mW | 18.97 mW | | | | met |
+| TIA phase margin, both crossings | at least 45 deg | 96.1 | 95.5 | 97.6 | 94.5 | met |
+| CMFB phase margin | at least 45 deg | 61.6 | 60.2 | 71.2 | 56.4 | met |
 | start-up, nodes off their operating point | 0 | 0 | 0 | 0 | 0 | met |
-| model against transistor walk (Verilog-A model fitted to the blocks) | at most 40 ps | 33.1 ps | | | | met |
+| model against transistor walk (Verilog-A model fitted to the blocks, best constant offset) | at most 40 ps | 30.4 ps | | | | met |
 | logic testbench failures (RTL in Icarus, 5955 checks) | 0 | 0 | | | | met |
 | outputs x or z after reset (RTL in Icarus) | 0 | 0 | | | | met |
 | setup slack, slow and fast (routed rearm_ctrl, 5 % derate) | at least 0 ns | 2.676 ns slow, 3.490 ns fast | | | | met |
 | hold slack, slow and fast (routed rearm_ctrl, 5 % derate) | at least 0 ns | 0.294 ns slow, 0.124 ns fast | | | | met |
 | violations after detailed routing | 0 | 0 | | | | met |
 
-The stretch rows are printed and gate nothing. The transistor walk at tt is 256 ps against 150 ps,
-and the model's walk from 2 uA to 50 mA is 483 ps against 250 ps. Both are missed.
+The stretch rows are printed and gate nothing. The transistor walk at tt is 251 ps against 150 ps,
+and the model's walk from 2 uA to 50 mA is 438 ps against 250 ps. Both are missed.
 
 The project adds rows of its own, which the same run holds.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
-| false arming, Rice estimate at the threshold pair | at most 0.1 per us | 7.41 | 1.41 | 1.04 | 17.9 | missed, listed in signoff/pending |
+| false arming, Rice estimate at the threshold pair | at most 0.1 per us | 6.35 | 1.32 | 1.32 | 12.7 | missed, listed in signoff/pending |
 | late `tout` edges, echoes of 1 to 2 times the threshold | 0 | 0 | 0 | 0 | 0 | met |
 | early `tout` edges with input noise, ten seeds each | 0 | 0 | 0 | 0 | 0 | met |
 | `in` above vdd for a 20 mA echo | at most 0.3 V | 0.223 V | 0.265 V | 0.286 V | 0.054 V | met |
+| crossing spread at the biquad output (stretch) | at most 250 ps | 633 ps | 521 ps | 652 ps | 615 ps | missed, printed only |
 
-In `noise_edges` the echo of twice the nominal threshold gave no edge in 1, 2, 2 and 0 of its ten
-noise records at tt, ss_cold, ss_hot and ff_cold. The row counts only early edges, and a missing
-edge is the outcome that the architecture allows near the threshold.
+The walk with 2 ns and 3 ns echoes, the ends of the product's pulse range, is a make target outside
+CI (`make walk-width`, doc/walk_width.md, cells of this release): 169 and 208 ps at tt and 205 and
+290 ps at ss_hot for 2 ns and 3 ns. The 3 ns echo at ss_hot is over the limit.
 
 Everything that is missed is listed in signoff/pending, which CI prints. doc/results.md gives every
-row at every corner, and doc/datasheet.md is the datasheet made by `make datasheet`. Both are
-generated from the CI run of 7a1025d, whose figures equal those of 15c1073 row for row. The drawn
-biquad is signed off on its own in `signoff run signoff/biquad.toml` (CI run of 15c1073): zero DRC
-errors, an LVS match, 2088 fF of extracted wiring and a CMFB phase margin of 60.0, 63.5, 71.2 and
-52.4 degrees at tt, ss_cold, ss_hot and ff_cold (`biquad_stab`, extracted). The four planted faults
-are caught in that CI run: a TIA feedback resistor at a tenth of its length by `noise` (376 nA to
-596 nA over the corners), a reference diode at half width by `power` (30.9 mW at tt), a window that
-still rearms after it closes by `logic` (113 failed checks), and a biquad capacitor unit drawn on
-the wrong side by LVS.
+row at every corner from the same run. doc/datasheet.md is the datasheet made by `make datasheet`
+from the second cut's CI run of 7a1025d and was not regenerated for this release. The drawn biquad
+is signed off on its own in `signoff run signoff/biquad.toml` of the same CI run, now on the same
+merged netlist as the channel: zero DRC errors, an LVS match and its CMFB margin met at every corner,
+and its planted fault caught. The three circuit and logic faults of the channel are caught in that
+run too. signoff/tia.toml and signoff/bias.toml hold the locked rows of the TIA and the bias, which
+are not drawn yet, and stay open. The CI run took about 12,000 CPU seconds in all, above the 11,000
+aimed at for a two-core machine (`ci_cpu` in signoff/pending).
 
 ## 2 Use
 

@@ -608,3 +608,12 @@ without them. The pull was therefore taken out of the cells with the post-amplif
 to 70 MHz) and the comparator couplings (back to 16, 16, 4 and 4 MHz), and stays in the history
 (commits 535b22a, 15d9d8c) with its study and its attempts A12 to A29. The model's pull state was
 not brought into the model of this release, whose cells have no pull.
+
+## 83 Two arming seeds at ss_cold found no operating point
+
+In the CI run of commit 40dc472, seeds 3 and 10 of `arming` at ss_cold gave no threshold. The
+transient operating point of the whole channel failed with a too small time step for seed 3, and
+seed 10 reached the top of the bracket with no edge recorded, while the other 38 seeds lie in 4.45
+to 6.01 times the noise. The comparator with six stages had shown the same failure at ss_cold for
+other seeds (note 80). Which block loses its operating point under those mismatch draws was not
+found, so the arming row stays in signoff/pending.

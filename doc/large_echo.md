@@ -5,10 +5,10 @@
 The specification's walk range ends at 20 mA, but a near target can give more. `make large-echo`
 runs the channel at tt with echoes of 2 uA, 50 mA and 200 mA (benches/large_echo.spice in
 benches/blocks.toml, outside CI) and counts the `tout` edges of each. The table gives the run of
-commit cce8169, schematic with the extracted biquad. The lead is the time by which the echo's edge
+commit cce8169, schematic with the extracted biquad. The advance is the time by which the echo's edge
 comes before that of 2 uA.
 
-| echo | edges | peak of `in` | delay from the echo peak | lead on 2 uA |
+| echo | edges | peak of `in` | delay from the echo peak | advance on 2 uA |
 |---|---|---|---|---|
 | 2 uA | 1 | 0.535 V | 5770 ps | |
 | 50 mA | 1 | 1.518 V | 6009 ps | -239 ps |

@@ -284,3 +284,12 @@ of one bench at one corner, schematic with the extracted biquad.
 
 On A29 the walk is 112, 67, 121 and 150 ps at tt, ss_cold, ss_hot and ff_cold, and `echo` gives
 32.2, 43.6, 77.8 and 45.9 ps.
+
+The pull was then taken out of the cells again (commit cce8169, design failure note 82). With it,
+seed 6 of `arming` at ff_cold read 129 nA of input noise against 78 to 79 nA for the other seeds
+run, which put its threshold at 3.0 times the noise, and the channel model with a pull state of its
+own came to 60.5 ps against the 40 ps of `model_walk`. The post-amplifier high-pass went back to
+70 MHz and the comparator couplings to 16, 16, 4 and 4 MHz. The walk of the release is that of the
+second cut's chain on the m-merged biquad, 251, 259, 264 and 153 ps at tt, ss_cold, ss_hot and
+ff_cold
+(`walk`, one bench a corner, cells of commit cce8169), and stays in signoff/pending.
