@@ -63,7 +63,7 @@ xrld   vdd   od    vss   rppd w=1u l=20u                          $ twice xrl
 xmpdd  od    pgf   vdd   vdd  sg13_lv_pmos w=50u l=0.2u ng=10   $ half of xmp
 xrfd   vbl   od    vss   rppd w=1u l=28u                          $ twice xrf
 xmfsd  vbl   vbl   od    vss  sg13_lv_nmos w=5u l=0.13u ng=1     $ matches xmfs; the clamp pair sees no echo here
-xmsud  vdd   od    vbl   vss  sg13_lv_nmos w=40u l=0.13u ng=8     $ charges the 100 nF within 20 us of power-up
+xmsud  vdd   od    vbl   vss  sg13_lv_nmos w=40u l=0.13u ng=8     $ charges the 100 nF at power-up
 
 * Output low-pass
 xrlp   od    ref   vss   rppd w=0.5u l=38u                        $ 20 kohm, with xclp a 4 MHz corner

@@ -312,3 +312,9 @@ cells of this release, schematic with the extracted biquad, listed tt, ss_cold, 
      - medium
      - 190 ps nominal at every corner, not reached in this release (R30)
      - ``walk`` at every corner. ``make walk-mismatch`` was not run on this release
+   * - R42
+     - The documents held walk and arming at every corner, start-up within 20 us and rows on any
+       supply
+     - high
+     - They state the failures at ff with 105 C, the start-up time and the stiff supply
+     - signoff/pending, README, doc/results.md, datasheet

@@ -16,20 +16,20 @@ after its first lobe is the timing point whatever the amplitude. The channel run
 
 ## 1 Results
 
-The tables below give each row at every corner, with the nominal figure and, where seeds run, the
-range over the ten seeds. They come from the whole `signoff run signoff/bazxing.toml` of `.ci/run` on
-a clean clone of commit 40dc472 (11,687 CPU seconds user and 88 s system for the tests and sign-off,
-214 s for `make typical`, 35 minutes on 8 cores shared with other runs). Every block is schematic
-with estimated wire loads except the biquad, which is drawn and simulated extracted, with its fingers
-merged by m.
+The tables below give each row at the four sign-off corners, with the nominal figure and, where
+seeds run, the range over the ten seeds. They come from the whole `signoff run signoff/bazxing.toml`
+of `.ci/run` on a clean clone of commit 40dc472 (11,687 CPU seconds user and 88 s system for the
+tests and sign-off, 214 s for `make typical`, 35 minutes on 8 cores shared with other runs). Every
+block is schematic with estimated wire loads except the biquad, which is drawn and simulated
+extracted, with its fingers merged by m.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
 | function (edge errors) | 0 | 0 | 0 | 0 | 0 | met |
-| walk, 2 uA to 20 mA | at most 250 ps | 251.1 ps | 259.1 ps | 263.8 ps | 153.0 ps | missed, listed in signoff/pending |
+| walk, 2 uA to 20 mA | at most 250 ps | 251.1 ps | 259.1 ps | 263.8 ps | 153.0 ps | missed, listed in signoff/pending; fails far over the limit at ff with 105 C, at 1.32 V and at 1.08 V |
 | input noise (estimate) | at most 130 nA | 91.4 nA | 77.6 nA | 118.4 nA | 74.9 nA | met |
 | upper -3 dB frequency | 200 to 350 MHz | 288 MHz | 283 MHz | 282 MHz | 300 MHz | met |
-| arming threshold over noise, ten seeds | 4 to 7 | 4.58 to 5.45 | 5.07 to 5.95 (8 seeds) | 5.22 to 6.01 | 4.45 to 5.31 | not signed off: seeds 3 and 10 at ss_cold give no value, listed in signoff/pending |
+| arming threshold over noise, ten seeds | 4 to 7 | 4.58 to 5.45 | 5.07 to 5.95 (8 seeds) | 5.22 to 6.01 | 4.45 to 5.31 | not signed off: seeds 3 and 10 at ss_cold give no value, listed in signoff/pending; fails at ff, 1.32 V, 105 C, under 4 nominally and with mismatch, so the channel arms on noise there |
 | precision at SNR 12 (estimate) | at most 120 ps | 93.3 ps | 92.0 ps | 92.1 ps | 93.5 ps | met |
 | 10 uA echo 100 ns after 20 mA | at most 100 ps | 14.4 ps | 2.8 ps | 40.3 ps | 21.6 ps | met |
 | power | at most 25 mW | 18.97 mW | | | | met |
@@ -193,9 +193,9 @@ change is in the cells, and the walk change was built, measured and then held ba
   extracted), while the trip of the former unequal pair went with absolute temperature and spread
   the threshold from 3.5 to 10.3 times the noise. A matched pair whose reference gate is lifted by a
   resistor from vdd spans 4.6 to 6.0 at the four corners (`arming` at each corner without seeds,
-  schematic with the biquad extracted), and 38 of the 40 seeds of the CI run fall inside 4 to 7. The
-  seeds still spread by about 20 %, and doubling the pair did not narrow that, so its source lies
-  outside the pair (doc/arming_attempts.md, attempt 9). The false-arming row stays missed, because
+  schematic with the biquad extracted), and 38 of the 40 seeds of the CI run at those corners fall
+  inside 4 to 7. The seeds still spread by about 20 %, and doubling the pair did not narrow that,
+  so its source lies outside the pair (doc/arming_attempts.md, attempt 9). The false-arming row stays missed, because
   even a filter matched to the echo would need about 7 times the noise for 0.1 per us (Rice's
   formula scaled from `arming_late`, CI run). Running the biquad from the gm-tracking bias flattened
   the chain gain only from ± 26.5 % to ± 24.5 % and was not kept (doc/bias.md section 10).

@@ -73,6 +73,8 @@ the shared testbench network (benches/channel_bench.spice).
 | `vbl` decoupling | 100 nF with 0.5 nH |
 | `tout` load | 2 pF |
 | rearm_ctrl clock | 200 MHz, 50 ps edges through 50 ohm |
+| supply source | stiff at `vdd` and `vss`, as in every bench; on bond wires without on-chip decoupling the channel gives false `tout` edges after `tout` falls |
+| start-up | echoes are timed within 1 ps of their settled time from 200 us after `vdd` starts to rise as 1 - exp(-t / 2.5 us), and 17 ps early at 100 us (20 uA echo at ss_cold, the slowest corner: `startup` deck with the echo added, cells of commit bbda535, schematic with the extracted biquad); at ss_cold, echoes within 50 us of the end of a 50 us supply ramp are timed early by most of the walk limit |
 
 <!-- datasheet:begin corners -->
 The benches run at the corners below, which the sign-off configuration locks. A row that names fewer corners gives its reason in signoff/bazxing.limits.toml.
@@ -122,6 +124,9 @@ Every row of the specification is listed below at each corner (run 7a1025d, sche
 | `model_walk_50ma` | at most 250 | ps | 483.2 |  |  |  | 483.2 at tt | stretch, missed | 7a1025d, Verilog-A model fitted to the schematic with the extracted biquad |
 | `walk_typical_150` | at most 150 | ps | 255.7 |  |  |  | 255.7 at tt | stretch, missed | 7a1025d, schematic with the extracted biquad |
 <!-- datasheet:end electrical -->
+
+The table holds the four sign-off corners and no fast hot corner. At ff with 105 C the walk fails
+(section 5) and so does the arming threshold at 1.32 V (section 7).
 
 <!-- datasheet:begin project -->
 The project holds itself to the rows below as well (same run).
@@ -186,6 +191,9 @@ D must outlast the arming decision on an echo at the threshold and stay shorter 
 of a 20 mA echo. A negative margin after the decision means that the arming latch set while the
 delayed output was already falling. The edge then comes late, and `late_edges` counts it if it is
 more than 1 ns late.
+
+The figures below are those of the four sign-off corners. At ff with 105 C the walk fails far over
+the limit, at 1.32 V and at 1.08 V.
 
 <!-- datasheet:begin walk -->
 The delay of each echo relative to the 2 uA echo is given below in ps (`walk` bench, every corner, run 7a1025d, schematic with the extracted biquad).
@@ -277,6 +285,9 @@ The arming threshold of each seed is listed below in x noise (`arming` bench, ru
 
 Figure 3. Arming threshold over the input-referred noise at each corner, one dot a seed, limits dashed (`arming` bench, run 7a1025d, schematic with the extracted biquad).
 <!-- datasheet:end arming -->
+
+These are the four sign-off corners. At ff, 1.32 V, 105 C the threshold fails, under 4 times the
+noise nominally and with mismatch, so the channel arms on noise there.
 
 ## 8 Logic and Its Timing
 

@@ -41,3 +41,7 @@ The arming row gave no value in this run, because seeds 3 and 10 at ss_cold foun
 ss_cold (eight seeds), 5.22 to 6.01 at ss_hot and 4.45 to 5.31 at ff_cold times the noise, read from
 each seed's post.log of the same run.
 Seed sigma over the threshold's mean is 4.7 %, 6.0 %, 4.2 % and 5.1 % at the four corners.
+
+The table holds the four sign-off corners and no fast hot corner. Walk fails far over the limit at
+ff with 105 C, at 1.32 V and at 1.08 V. The arming threshold fails at ff, 1.32 V, 105 C, under 4
+times the noise nominally and with mismatch, so the channel arms on noise there.
