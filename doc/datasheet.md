@@ -73,8 +73,8 @@ the shared testbench network (benches/channel_bench.spice).
 | `vbl` decoupling | 100 nF with 0.5 nH |
 | `tout` load | 2 pF |
 | rearm_ctrl clock | 200 MHz, 50 ps edges through 50 ohm |
-| supply source | stiff at `vdd` and `vss`, as in every bench; on bond wires without on-chip decoupling the channel gives false `tout` edges after `tout` falls |
-| start-up | echoes are timed within 1 ps of their settled time from 200 us after `vdd` starts to rise as 1 - exp(-t / 2.5 us), and 17 ps early at 100 us (20 uA echo at ss_cold, the slowest corner: `startup` deck with the echo added, cells of commit bbda535, schematic with the extracted biquad); at ss_cold, echoes within 50 us of the end of a 50 us supply ramp are timed early by most of the walk limit |
+| supply source | stiff at `vdd` and `vss`, as in every bench; on bond wires without on-chip decoupling the channel gives false `tout` edges after `tout` falls (design failure note 87) |
+| start-up | echoes are timed within 1 ps of their settled time from 200 us after `vdd` starts to rise as 1 - exp(-t / 2.5 us), and 16.6 ps early at 100 us (20 uA echo at ss_cold, the slowest corner in `startup` at each corner: `startup` deck with the echo added, cells of commit bbda535, schematic with the extracted biquad; design failure note 86); at ss_cold, echoes within 50 us of the end of a 50 us supply ramp are timed early by most of the walk limit |
 
 <!-- datasheet:begin corners -->
 The benches run at the corners below, which the sign-off configuration locks. A row that names fewer corners gives its reason in signoff/bazxing.limits.toml.

@@ -617,3 +617,40 @@ seed 10 reached the top of the bracket with no edge recorded, while the other 38
 to 6.01 times the noise. The comparator with six stages had shown the same failure at ss_cold for
 other seeds (note 80). Which block loses its operating point under those mismatch draws was not
 found, so the arming row stays in signoff/pending.
+
+## 84 Walk fails at ff with 105 C
+
+With ff devices and bcs passives at 105 C the walk fails far over the limit, at 1.32 V and at
+1.08 V; no sign-off corner is fast and hot. This case was not among the project's runs. The cause
+read from it: behind the timing comparator's 16 MHz coupling ahead of stage 2, a 20 mA echo droops
+while its large lobe holds stage 1 limited, so it crosses far earlier there than at the comparator
+input. No fix is in this release; the walk row stays in signoff/pending.
+
+## 85 Arming threshold under 4 at ff, 1.32 V, 105 C
+
+At ff, 1.32 V, 105 C with bcs passives the arming threshold lies under 4 times the noise, nominally
+and with mismatch, so the channel arms on noise. This case was not among the project's runs. The
+cause read from it: the output of the arming comparator's 5T second stage (`cmpz`) rests high and
+the inverter behind it is half on, so a small lift of `cmpz` sets the latch before the threshold
+pair crosses. No fix is in this release; the arming row stays in signoff/pending.
+
+## 86 The start-up time in the TIA comment was wrong
+
+cells/tia.spice said that `xmsud` charges the 100 nF within 20 us of power-up. With the supply
+rising as 1 - exp(-t / 2.5 us), the TIA output at 100 us still stands 13.6, 139, 44 and 4 mV above
+its operating point at tt, ss_cold, ss_hot and ff_cold (`startup`, one bench a corner, cells of
+commit bbda535, schematic with the extracted biquad). At ss_cold a 20 uA echo at 100 us comes 16.6
+ps early and from 200 us within 1 ps of its settled time (the `startup` deck with the echo added,
+same cells). At ss_cold echoes within 50 us of the end of a 50 us supply ramp are timed early by
+most of the walk limit; that case was not among the project's runs. The `startup` row reads nodes in wide windows at 100 us and cannot show this. Fix: the
+claim was withdrawn, and datasheet section 3 gives the start-up time; `startup_time` in
+signoff/pending.
+
+## 87 False edges on a supply without on-chip decoupling
+
+Every bench drives `vdd` and `vss` stiffly. On bond wires (1 nH and 0.2 ohm each) without on-chip
+decoupling, a 20 mA echo and a 10 uA echo 100 ns later give a false `tout` edge after `rearm`
+clears `tout`, and the 10 uA echo is lost. This case was not among the project's runs. The cause
+read from it: when `tout` falls its 2 pF load discharges through `vss`, the rails ring, and the
+arming and timing paths fire on that ring once the latches are released. No fix is in the cells;
+datasheet section 3 states the supply condition, and `supply_bondwire` is in signoff/pending.
